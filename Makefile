@@ -1,0 +1,37 @@
+CONFIG := signoff/putfold.toml
+SEEDS ?= 20
+FIN ?= 2.34375e6
+CORNER ?= ss_cold
+PYTHON ?= python3
+
+.PHONY: all build typ corners mc sndr test clean
+
+all: build
+
+build: build/encoder.vvp
+
+build/encoder.vvp: rtl/encoder.sv benches/encoder_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ benches/encoder_cosim.sv rtl/encoder.sv
+
+typ: build
+	signoff sim $(CONFIG) ramp --corner tt
+	signoff sim $(CONFIG) static --corner tt
+
+corners: build
+	for bench in ramp static sndr bandwidth; do \
+	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done
+
+mc: build
+	signoff sim $(CONFIG) static --corner tt --samples $(SEEDS)
+
+sndr: build
+	signoff sim $(CONFIG) sndr --corner $(CORNER) --at fin=$(FIN)
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+putfold folding-current bandwidth, VIN through 200 ohm to a fine comparator input
+
+.include $ROOT/cells/putfold.sp
+
+.param reft=1.045
+
+vdd vdd 0 {vdd}
+vref reftsrc 0 {reft}
+rref reftsrc reft 100
+vin vinsrc 0 dc 0.80 ac 1
+rin vinsrc vin 200
+vclk clk 0 0
+
+xdut vin reft clk c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o clki vdd 0 putfold
+
+ain [c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dt1 dt2 dt3 dt4 dt5 dt6 dt7 du do] tobits
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+.control
+* mid scale, where fine comparator 0 crosses
+ac dec 40 1e5 1e10
+let middle = db(v(xdut.fp0) - v(xdut.fn0))
+let target = middle[0] - 3
+meas ac mid_bw_hz when middle = $&target fall=1
+set middle_hz = "$&mid_bw_hz"
+
+* bottom of the range, where fine comparator 1 crosses in fold 0
+alter vin dc = 0.645
+ac dec 40 1e5 1e10
+let low = db(v(xdut.fp1) - v(xdut.fn1))
+let target = low[0] - 3
+meas ac low_bw_hz when low = $&target fall=1
+set low_hz = "$&low_bw_hz"
+
+let fold_bw_mhz = 1e-6 * $middle_hz
+if $low_hz lt $middle_hz
+  let fold_bw_mhz = 1e-6 * $low_hz
+end
+echo "fold_bw_mhz = $&fold_bw_mhz"
+.endc
+.end

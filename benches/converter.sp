@@ -1,0 +1,21 @@
+* converter with its reference, clock, reset and the encoder through the co-simulation bridge
+* the deck that includes this defines reft, period, start and the vin source (vinsrc)
+
+vdd vdd 0 {vdd}
+vref reftsrc 0 {reft}
+rref reftsrc reft 100
+rin vinsrc vin 200
+vclk clk 0 pulse(0 {vdd} {start-period} 100p 100p {period/2-100p} {period})
+vrst rst 0 pwl(0 0 {start-period*0.8} 0 {start-period*0.8+100p} {vdd})
+
+xdut vin reft clk c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o clki vdd 0 putfold
+
+ain [clki rst c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dclk drst dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dt1 dt2 dt3 dt4 dt5 dt6 dt7 du do] tobits
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+aencoder [dclk drst dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dt1 dt2 dt3 dt4 dt5 dt6 dt7 du do] [q0 q1 q2 q3 q4 q5] encoder
+.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder.vvp"]
+aout [q0 q1 q2 q3 q4 q5] [d0 d1 d2 d3 d4 d5] tovolts
+.model tovolts dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* the bridges and the encoder would otherwise force trtol down to 1 and triple the run time
+.option xtrtol=7

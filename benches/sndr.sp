@@ -1,0 +1,23 @@
+putfold sndr, coherent 128-point record at -0.5 dBFS
+
+.include $ROOT/cells/putfold.sp
+
+.param reft=1.045
+.param period=50n
+.param start=100n
+.param fin=2.34375e6
+.param amplitude=0.151
+.param centre=0.8025
+
+vin vinsrc 0 sin({centre} {amplitude} {fin} {start})
+
+.include converter.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vinsrc clk rst d0 d1 d2 d3 d4 d5 xdut.tap5 xdut.tap21
+tran 1n 6.6u
+wrdata sndr.txt v(vinsrc) v(clk) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.tap5) v(xdut.tap21)
+.endc
+.end

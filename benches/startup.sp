@@ -1,0 +1,76 @@
+bias start-up from a 1 us and a 100 us supply ramp
+
+.include ../cells/bias.sp
+
+* fast ramp copy
+vfast vfast 0 pwl(0 0 1u {vdd})
+xfast vfast 0 nbf pbf pcf bias
+
+vsensef vfast unitf 0
+xunitf unitf nbf 0 0 sg13_lv_nmos w=8u l=2u
+xpref vfast nbf 0 0 sg13_lv_nmos w=60u l=2u m=26
+xfoldf vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m=39
+xwiref nbf 0 cap_cmim w=36u l=36u
+
+xsrcf 0 pbf vfast vfast sg13_lv_pmos w=240u l=2u ng=30 m=4
+xsumf sumf pbf vfast vfast sg13_lv_pmos w=40u l=2u ng=5 m=18
+xwirepf pbf 0 cap_cmim w=36u l=36u
+
+xcasf 0 pcf sumf vfast sg13_lv_pmos w=8u l=0.5u m=60
+xwirecf pcf 0 cap_cmim w=18u l=18u
+
+* slow ramp copy
+vslow vslow 0 pwl(0 0 100u {vdd})
+xslow vslow 0 nbs pbs pcs bias
+
+vsenses vslow units 0
+xunits units nbs 0 0 sg13_lv_nmos w=8u l=2u
+xpres vslow nbs 0 0 sg13_lv_nmos w=60u l=2u m=26
+xfolds vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m=39
+xwires nbs 0 cap_cmim w=36u l=36u
+
+xsrcs 0 pbs vslow vslow sg13_lv_pmos w=240u l=2u ng=30 m=4
+xsums sums pbs vslow vslow sg13_lv_pmos w=40u l=2u ng=5 m=18
+xwireps pbs 0 cap_cmim w=36u l=36u
+
+xcass 0 pcs sums vslow sg13_lv_pmos w=8u l=0.5u m=60
+xwirecs pcs 0 cap_cmim w=18u l=18u
+
+.control
+save i(vsensef) i(vsenses)
+tran 10n 120u 0 10n
+
+* last time outside 2 percent of the end value, taken on the sample grid
+let ifast = i(vsensef)
+let islow = i(vsenses)
+let last = length(time) - 1
+let endfast = ifast[last]
+let endslow = islow[last]
+let tfast = vecmax((abs(ifast - endfast) gt 0.02 * endfast) * time)
+let tslow = vecmax((abs(islow - endslow) gt 0.02 * endslow) * time)
+let settlefast = tfast - 1u
+let settleslow = tslow - 100u
+if settlefast lt 0
+  let settlefast = 0
+end
+if settleslow lt 0
+  let settleslow = 0
+end
+echo "fast ramp: unit $&endfast A at the end, last outside 2 percent $&settlefast s after the ramp"
+echo "slow ramp: unit $&endslow A at the end, last outside 2 percent $&settleslow s after the ramp"
+
+* a unit stuck near zero, or one still moving near the end, gives no figure
+let dead = (endfast lt 2u) or (endslow lt 2u)
+let late = (tfast gt 110u) or (tslow gt 110u)
+if dead or late
+  echo "startup: no settled bias current, no figure"
+  quit 1
+end
+let settle = 1e6 * settlefast
+if settleslow gt settlefast
+  let settle = 1e6 * settleslow
+end
+echo "settle_us = $&settle"
+.endc
+
+.end
