@@ -59,12 +59,16 @@ end
 echo "fast ramp: unit $&endfast A at the end, last outside 2 percent $&settlefast s after the ramp"
 echo "slow ramp: unit $&endslow A at the end, last outside 2 percent $&settleslow s after the ramp"
 
-* a unit stuck near zero, or one still moving near the end, gives no figure
-let dead = (endfast lt 2u) or (endslow lt 2u)
-let late = (tfast gt 110u) or (tslow gt 110u)
-if dead or late
-  echo "startup: no settled bias current, no figure"
-  quit 1
+* a unit stuck near zero, or one still moving near the end, has not settled within the run,
+* so it gets the whole time from its ramp's end to the end of the run
+let stop = time[last]
+if (endfast lt 2u) or (tfast gt 110u)
+  echo "startup: the fast ramp's bias has not settled by the end of the run"
+  let settlefast = stop - 1u
+end
+if (endslow lt 2u) or (tslow gt 110u)
+  echo "startup: the slow ramp's bias has not settled by the end of the run"
+  let settleslow = stop - 100u
 end
 let settle = 1e6 * settlefast
 if settleslow gt settlefast

@@ -83,8 +83,8 @@ xmb12n IBN ON24 tb12 VSS sg13_lv_nmos w=16u l=0.4u ng=2
 xtb12 tb12 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
 
 * summing-node dc sources
-xsia IA PBIAS VDD VDD sg13_lv_pmos w=288u l=2u ng=36  $ nine 10 uA units, above the 7 Iss peak sink so the cascodes never starve
-xsian IAN PBIAS VDD VDD sg13_lv_pmos w=288u l=2u ng=36
-xsib IB PBIAS VDD VDD sg13_lv_pmos w=288u l=2u ng=36
-xsibn IBN PBIAS VDD VDD sg13_lv_pmos w=288u l=2u ng=36
+xsia IA PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40  $ ten 10 uA units, 2.5 Iss above the peak sink for cascode gm
+xsian IAN PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40
+xsib IB PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40
+xsibn IBN PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40
 .ends fold_core

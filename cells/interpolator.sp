@@ -1,39 +1,39 @@
 .subckt interpolator IA IAN IB IBN OP0 OP1 OP2 OP3 OP4 OP5 OP6 OP7 ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 PCAS VDD
 
 * crossing 0, 0 deg
-xc0ian OP0 PCAS IAN VDD sg13_lv_pmos w=17u ng=17 l=1u  $ 17 fingers of 1 um, unit weight
-xc0ia ON0 PCAS IA VDD sg13_lv_pmos w=17u ng=17 l=1u
+xc0ian OP0 PCAS IAN VDD sg13_lv_pmos w=17u ng=17 l=0.5u  $ 17 fingers of 1 um, short for a small source capacitance on the summing node
+xc0ia ON0 PCAS IA VDD sg13_lv_pmos w=17u ng=17 l=0.5u
 * crossing 1, 22.5 deg
-xc1ian OP1 PCAS IAN VDD sg13_lv_pmos w=12u ng=12 l=1u  $ 12 of 17, near cos 22.5 deg against the 5 of 17
-xc1ia ON1 PCAS IA VDD sg13_lv_pmos w=12u ng=12 l=1u
-xc1ib OP1 PCAS IB VDD sg13_lv_pmos w=5u ng=5 l=1u  $ 5 of 17
-xc1ibn ON1 PCAS IBN VDD sg13_lv_pmos w=5u ng=5 l=1u
+xc1ian OP1 PCAS IAN VDD sg13_lv_pmos w=12u ng=12 l=0.5u  $ 12 of 17, near cos 22.5 deg against the 5 of 17
+xc1ia ON1 PCAS IA VDD sg13_lv_pmos w=12u ng=12 l=0.5u
+xc1ib OP1 PCAS IB VDD sg13_lv_pmos w=5u ng=5 l=0.5u  $ 5 of 17
+xc1ibn ON1 PCAS IBN VDD sg13_lv_pmos w=5u ng=5 l=0.5u
 * crossing 2, 45 deg
-xc2ian OP2 PCAS IAN VDD sg13_lv_pmos w=8u ng=8 l=1u  $ 8 and 8 fingers, equal weights set the 45 deg crossing
-xc2ia ON2 PCAS IA VDD sg13_lv_pmos w=8u ng=8 l=1u
-xc2ib OP2 PCAS IB VDD sg13_lv_pmos w=8u ng=8 l=1u
-xc2ibn ON2 PCAS IBN VDD sg13_lv_pmos w=8u ng=8 l=1u
+xc2ian OP2 PCAS IAN VDD sg13_lv_pmos w=8u ng=8 l=0.5u  $ 8 and 8 fingers, equal weights set the 45 deg crossing
+xc2ia ON2 PCAS IA VDD sg13_lv_pmos w=8u ng=8 l=0.5u
+xc2ib OP2 PCAS IB VDD sg13_lv_pmos w=8u ng=8 l=0.5u
+xc2ibn ON2 PCAS IBN VDD sg13_lv_pmos w=8u ng=8 l=0.5u
 * crossing 3, 67.5 deg
-xc3ian OP3 PCAS IAN VDD sg13_lv_pmos w=5u ng=5 l=1u
-xc3ia ON3 PCAS IA VDD sg13_lv_pmos w=5u ng=5 l=1u
-xc3ib OP3 PCAS IB VDD sg13_lv_pmos w=12u ng=12 l=1u
-xc3ibn ON3 PCAS IBN VDD sg13_lv_pmos w=12u ng=12 l=1u
+xc3ian OP3 PCAS IAN VDD sg13_lv_pmos w=5u ng=5 l=0.5u
+xc3ia ON3 PCAS IA VDD sg13_lv_pmos w=5u ng=5 l=0.5u
+xc3ib OP3 PCAS IB VDD sg13_lv_pmos w=12u ng=12 l=0.5u
+xc3ibn ON3 PCAS IBN VDD sg13_lv_pmos w=12u ng=12 l=0.5u
 * crossing 4, 90 deg
-xc4ib OP4 PCAS IB VDD sg13_lv_pmos w=17u ng=17 l=1u
-xc4ibn ON4 PCAS IBN VDD sg13_lv_pmos w=17u ng=17 l=1u
+xc4ib OP4 PCAS IB VDD sg13_lv_pmos w=17u ng=17 l=0.5u
+xc4ibn ON4 PCAS IBN VDD sg13_lv_pmos w=17u ng=17 l=0.5u
 * crossing 5, 112.5 deg
-xc5ia OP5 PCAS IA VDD sg13_lv_pmos w=5u ng=5 l=1u
-xc5ian ON5 PCAS IAN VDD sg13_lv_pmos w=5u ng=5 l=1u
-xc5ib OP5 PCAS IB VDD sg13_lv_pmos w=12u ng=12 l=1u
-xc5ibn ON5 PCAS IBN VDD sg13_lv_pmos w=12u ng=12 l=1u
+xc5ia OP5 PCAS IA VDD sg13_lv_pmos w=5u ng=5 l=0.5u
+xc5ian ON5 PCAS IAN VDD sg13_lv_pmos w=5u ng=5 l=0.5u
+xc5ib OP5 PCAS IB VDD sg13_lv_pmos w=12u ng=12 l=0.5u
+xc5ibn ON5 PCAS IBN VDD sg13_lv_pmos w=12u ng=12 l=0.5u
 * crossing 6, 135 deg
-xc6ia OP6 PCAS IA VDD sg13_lv_pmos w=8u ng=8 l=1u
-xc6ian ON6 PCAS IAN VDD sg13_lv_pmos w=8u ng=8 l=1u
-xc6ib OP6 PCAS IB VDD sg13_lv_pmos w=8u ng=8 l=1u
-xc6ibn ON6 PCAS IBN VDD sg13_lv_pmos w=8u ng=8 l=1u
+xc6ia OP6 PCAS IA VDD sg13_lv_pmos w=8u ng=8 l=0.5u
+xc6ian ON6 PCAS IAN VDD sg13_lv_pmos w=8u ng=8 l=0.5u
+xc6ib OP6 PCAS IB VDD sg13_lv_pmos w=8u ng=8 l=0.5u
+xc6ibn ON6 PCAS IBN VDD sg13_lv_pmos w=8u ng=8 l=0.5u
 * crossing 7, 157.5 deg
-xc7ia OP7 PCAS IA VDD sg13_lv_pmos w=12u ng=12 l=1u
-xc7ian ON7 PCAS IAN VDD sg13_lv_pmos w=12u ng=12 l=1u
-xc7ib OP7 PCAS IB VDD sg13_lv_pmos w=5u ng=5 l=1u
-xc7ibn ON7 PCAS IBN VDD sg13_lv_pmos w=5u ng=5 l=1u
+xc7ia OP7 PCAS IA VDD sg13_lv_pmos w=12u ng=12 l=0.5u
+xc7ian ON7 PCAS IAN VDD sg13_lv_pmos w=12u ng=12 l=0.5u
+xc7ib OP7 PCAS IB VDD sg13_lv_pmos w=5u ng=5 l=0.5u
+xc7ibn ON7 PCAS IBN VDD sg13_lv_pmos w=5u ng=5 l=0.5u
 .ends interpolator

@@ -1,0 +1,105 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before design, and reviewed again later from the specification and the plan alone. Each finding below was a failing case worked by hand; the table gives its severity, what the design does about it, and the run that covers it with what that run showed. All figures come from schematic simulations with estimated wire loads, in the run named beside them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - Bare pairs 40 mV apart have a tanh scale of about 71 mV, so a crossing keeps only 1 to 2% of one pair's slope and each neighbour's offset counts 50 to 70 times.
+     - serious
+     - A preamplifier of gain near 4 ahead of every folding pair.
+     - ``scale`` bench (one preamplifier and folding pair, real bias): 22.4 mV at tt, 20.8 mV at ss_cold, 25.7 mV at ff_hot, row tanh_scale (20 to 28 mV).
+   * - R2
+     - Folding pairs near inversion coefficient 0.5 and 11 pairs a folder lose the top crossings at ff_hot.
+     - serious
+     - 13 pairs a folder with two guard pairs beyond each end, folding pairs at W/L of 40 and 5 uA a side, preamplifier load drop of 0.21 V.
+     - ``scale`` as for R1, and ``static`` at ff_hot (no missing code, see the results table).
+   * - R3
+     - An even number of pairs never lets the differential current cross zero.
+     - serious
+     - 13 pairs in each folder.
+     - ``static`` at tt: all 63 transitions found, DNL 0.015 LSB.
+   * - R4
+     - The offset budget summed device sigmas without the slope lost at a crossing or the DC terms, so 20 seeds pass INL of 1 LSB only 12 to 33% of the time.
+     - serious
+     - Budget each transition with every DC term, aim at 1.1 mV.
+     - ``static`` with 20 seeds at tt: not met, INL from 1.3 to 9.6 LSB. The comparator offset dominates. Listed in signoff/pending.
+   * - R5
+     - Diode mirrors that copy a folder's DC current either cost offset or put a 5 MHz pole on the summing node.
+     - serious
+     - Matched PMOS sources out of the signal path supply most of the DC, split PMOS cascodes hold each summing node and divide the rest.
+     - ``bandwidth`` at ss_cold, read at a fine comparator input: 75.5 MHz against 160 MHz. The summing nodes, the preamplifier outputs, the VIN node and the comparator inputs each cost 1 to 2 dB at 100 MHz. Listed in signoff/pending.
+   * - R6
+     - A 36 uA preamplifier tail with the folding pair's gate load puts the preamplifier pole at 135 to 235 MHz at ss_cold.
+     - serious
+     - 55 uA tails (the power budget allows it) and 1 pF decoupling on each ladder tap, which the first bandwidth run showed to be needed because the preamplifiers' tails pull the taps along with VIN.
+     - ``bandwidth``: the preamplifier output pole sits near 250 MHz at tt. The chain as a whole is not met, see R5.
+   * - R7
+     - Linear weights of 3:1 leave 0.19 LSB at every quarter point, and the stated interpolation ring crosses in the wrong order.
+     - minor
+     - Weights of 12:5 (cascodes of 12 and 5 one-micron fingers), ring IA, IBN, IAN, IB.
+     - ``static`` at tt: INL 0.033 LSB over all 63 transitions.
+   * - R8
+     - A 100 ohm REFT source drops 5 mV across the ladder, so the scale shrinks.
+     - serious
+     - REFT source of 1.045 V so that the top tap sits at 1.04 V with the typical ladder, SNDR at -0.5 dBFS around 0.80 V, INL on the best-fit line, ramp judged against the ladder's own end taps.
+     - ``static`` and ``sndr`` at tt: DNL 0.015 LSB, SNDR 34.7 dB.
+   * - R9
+     - A 128-cycle ramp with latency never registers its last samples.
+     - serious
+     - 128 conversions after reset, read one cycle later.
+     - ``ramp`` at tt: 64 codes, last code 63 from conversion 127.
+   * - R10
+     - Registering the comparators on the rising edge takes some bits from the next sample.
+     - serious
+     - The encoder captures C, T, U and O on the falling edge and registers D on the rising edge.
+     - ``ramp`` at tt with the encoder in Icarus: 64 codes, worst error 1 LSB.
+   * - R11
+     - Inputs outside the full scale fold back into mid codes.
+     - serious
+     - Two range comparators, and the encoder forces 0 and 63.
+     - ``overrange`` at tt, a ramp from 0.5 to 1.1 V, row overrange_clamp.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - S1
+     - The comparators start to track on the falling edge on which the encoder captures them, and a plain NAND latch follows the tracking latch, so a late encoder clock mixes old and new bits.
+     - serious
+     - The NAND latch is set and reset only while CLK is high, so Q holds through the whole track phase.
+     - ``hold`` at every corner, 32 conversions at reltol 1e-4, counts comparator outputs that move while CLK is low: none (row track_hold). The constraint of the encoder inputs in the flow is not built yet.
+   * - S2
+     - The preamplifier area needed for offset puts several picofarads on VIN, a pole below the required bandwidth.
+     - serious
+     - Not built. The preamplifier devices are 40 um2, not 85, and the VIN node pole is near 280 MHz at tt. Resistive averaging between preamplifier outputs is listed in signoff/pending.
+     - ``bandwidth`` covers the VIN pole with the rest of the chain.
+   * - S3
+     - The static bench reads the comparators in track and leaves out the offset added at the latching edge.
+     - serious
+     - Not built. Listed in signoff/pending.
+     - None yet.
+   * - S4
+     - Range comparators on the 0.62 and 0.98 V taps sit exactly where the coarse correction changes direction, so a 2 mV offset gives code 11 for an input below the full scale.
+     - serious
+     - Each range comparator is driven equally from two neighbouring preamplifiers (0.62 and 0.64 V, 0.96 and 0.98 V), so it trips at 0.63 or 0.97 V, and the encoder clamps corrected folds of -1 and 8 to codes 0 and 63.
+     - ``static`` at every corner reads both thresholds, rows range_under and range_over (-2.0 and 66.0 LSB at tt).

@@ -41,3 +41,27 @@ Symptom: with the start-up injector removed, the bias still came up within 3 us,
 Cause: the supply ramp coupled the core's gates into conduction and it grew out of leakage.
 
 Fix: 1 pF hold capacitors from the PMOS gates to VDD and from the NMOS gates to VSS, so that the core stays off without the injector.
+
+## Ladder taps pulled along by VIN
+
+Symptom: the first bandwidth run gave 26 MHz at tt, with the preamplifier output falling from 10.8 dB at low frequency.
+
+Cause: each preamplifier's tail follows VIN, and the tap-side input device couples it into its ladder tap through about 60 fF of gate capacitance. The ladder has about 4 kohm at a middle tap, so at 100 MHz the taps moved by 44% of VIN and cancelled that much of the preamplifier input.
+
+Fix: 1 pF of cap_cmim from every tap to VSS, which holds the tap movement to 6%. The bandwidth rose to 58 MHz at tt, where the summing nodes now set it.
+
+## Output latch state lost in the ramp
+
+Symptom: the ramp counted one or three comparator outputs that changed 3 to 4 ns after the falling clock edge (ff_hot, then tt), with both set and reset inputs of the NAND latch inactive.
+
+Cause: a simulation artifact. At ngspice's default reltol of 1e-3 the steps grow to about 1 ns while the latch nodes swing at the start of track, and Newton settles the output latch in its other stable state. The same tt ramp at reltol 1e-4 showed no such change, and at ff_hot the 20 fF wire load on each comparator output, which the top now carries, removed it too.
+
+Fix: the hold bench, 32 conversions over the first folds at reltol 1e-4, judges the outputs through the track phase (row track_hold). The ramp and sndr benches keep the default tolerance, which keeps them near 7 minutes of one thread, and their codes are read on the falling edge before any such change.
+
+## Summing nodes limit the folding bandwidth
+
+Symptom: 46 MHz at ss_cold, with SNDR 32.6 dB there.
+
+Cause: each summing node carried about 0.55 pF (summing-node source 165 fF, 13 pair drains 143 fF, 67 one-micron cascode fingers 226 fF, wire 40 fF) against 1/gm of cascodes that carried 15 uA.
+
+Fix (partial): the interpolator cascodes were shortened from 1 to 0.5 um and the summing-node sources raised from nine to ten units, so the cascodes carry about 25 uA. The bandwidth rose to 75 MHz at ss_cold and SNDR to 33.7 dB. The chain is still short of 160 MHz, because the VIN node, the preamplifier output, the summing nodes and the comparator inputs all sit between 150 and 300 MHz.
