@@ -15,7 +15,7 @@ vin vinsrc 0 pwl(0 {vfirst} {start} {vfirst} {start+(conversions-1)*period} {vla
 
 * At the default reltol of 1e-3, Newton can settle the comparators' output latches into
 * their other state on a long step while the latch nodes swing at the start of track.
-.option reltol=1e-4
+.option method=gear reltol=1e-4
 
 .control
 set wr_singlescale

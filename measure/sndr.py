@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from .spectrum import enob, sndr
-from .table import data_lines, figure_lines, integer_code
+from .table import data_lines, integer_code, report
 from .transitions import CODES
 
 
@@ -43,19 +43,11 @@ def main(argv=None):
     parser.add_argument("--column", help="read this column of a table whose first line names the columns")
     args = parser.parse_args(argv)
 
-    try:
+    def figures():
         sndr_db = sndr(read_codes(args.file, args.column), args.cycles)
-        lines = figure_lines({"sndr_db": sndr_db, "enob": enob(sndr_db)})
-    except OSError as error:
-        print(f"{parser.prog}: cannot read {args.file}: {error.strerror}", file=sys.stderr)
-        return 1
-    except ValueError as error:
-        print(f"{parser.prog}: {error}", file=sys.stderr)
-        return 1
+        return {"sndr_db": sndr_db, "enob": enob(sndr_db)}
 
-    print("\n".join(lines))
-    return 0
-
+    return report(parser.prog, args.file, figures)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from .linearity import dnl_inl
-from .table import data_lines, figure_lines
+from .table import data_lines, report
 from .transitions import TRANSITIONS
 
 
@@ -44,25 +44,11 @@ def main(argv=None):
     parser.add_argument("--lsb", type=float, help="expected LSB in volts, checked against the fit")
     args = parser.parse_args(argv)
 
-    try:
+    def figures():
         result = dnl_inl(read_transitions(args.file), lsb=args.lsb)
-        lines = figure_lines(
-            {
-                "dnl_lsb": result.dnl_lsb,
-                "inl_lsb": result.inl_lsb,
-                "missing_codes": result.missing_codes,
-            }
-        )
-    except OSError as error:
-        print(f"{parser.prog}: cannot read {args.file}: {error.strerror}", file=sys.stderr)
-        return 1
-    except ValueError as error:
-        print(f"{parser.prog}: {error}", file=sys.stderr)
-        return 1
+        return {"dnl_lsb": result.dnl_lsb, "inl_lsb": result.inl_lsb, "missing_codes": result.missing_codes}
 
-    print("\n".join(lines))
-    return 0
-
+    return report(parser.prog, args.file, figures)
 
 if __name__ == "__main__":
     sys.exit(main())

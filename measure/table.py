@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 
@@ -25,3 +27,17 @@ def figure_lines(figures):
         if not np.isfinite(value):
             raise ValueError(f"{name} is {value}, not a finite number")
     return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
+def report(prog, path, figures):
+    """Print the figures that figures() returns, or say on stderr why there are none. Returns the exit status."""
+    try:
+        lines = figure_lines(figures())
+    except OSError as error:
+        print(f"{prog}: cannot read {path}: {error.strerror}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

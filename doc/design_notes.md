@@ -20,11 +20,11 @@ Fix: five units (40 um) a tail, which gives 54 uA, and the loads raised to 7 koh
 
 ## Slow ramp simulation
 
-Symptom: the 6.6 us ramp needed about 30 minutes of one thread.
+Symptom: the 6.6 us ramp needed about 30 minutes of one thread, and after a first round of fixes the sndr run still took 12 minutes.
 
-Cause: a maximum step of 0.1 ns from the transient's print step, reltol of 1e-4, and ngspice lowering trtol to 1 because the deck holds XSPICE bridges.
+Cause: a maximum step of 0.1 ns from the transient's print step, reltol of 1e-4, ngspice lowering trtol to 1 because the deck holds XSPICE bridges, and the 17 comparators, which take 87% of the device evaluations (a 300 ns piece ran its transient in 2.9 s with the comparators replaced by their input diodes, against 22.1 s with them).
 
-Fix: print step 1 ns, the default reltol, and `.option xtrtol=7`. A 600 ns piece went from 156 s to 45 s.
+Fix: print step 1 ns, the default reltol, `.option xtrtol=7` and trapezoidal integration, which needs a quarter fewer Newton iterations on the same piece. A leaner comparator is the remaining lever.
 
 ## Single-ended comparator offset
 
