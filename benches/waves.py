@@ -35,7 +35,6 @@ def read_table(path, wanted):
     return {name: data[:, names.index(name.lower())] for name in wanted}
 
 
-
 def rising_edges(time, wave, level):
     above = wave > level
     index = np.nonzero(~above[:-1] & above[1:])[0]

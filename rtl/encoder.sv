@@ -29,45 +29,39 @@ module encoder (
         end
     end
 
-    // circular fine code
-    logic [3:0] fine_ones;
+    function automatic logic [3:0] ones(input logic [7:0] bits);
+        ones = '0;
+        for (int i = 0; i < 8; i++)
+            ones = ones + 4'(bits[i]);
+    endfunction
+
+    // circular fine code: fine[0] is low in odd folds
     logic       fine_odd;
+    logic [3:0] fine_ones;
     logic [2:0] position;
 
-    always_comb begin
-        fine_ones = '0;
-        for (int i = 0; i < 8; i++)
-            fine_ones = fine_ones + 4'(fine_q[i]);
-        fine_odd = ~fine_q[0];
-        if (fine_odd)
-            position = 3'(4'd7 - fine_ones);
-        else
-            position = 3'(fine_ones - 4'd1);
-    end
+    assign fine_odd  = ~fine_q[0];
+    assign fine_ones = ones(fine_q);
+    assign position  = fine_odd ? 3'(4'd7 - fine_ones) : 3'(fine_ones - 4'd1);
 
-    // coarse fold, corrected to the fine parity
-    logic [3:0] coarse_fold;
+    // coarse fold, moved to the fine parity towards the nearer boundary
+    logic [3:0]        coarse_fold;
+    logic              parity_wrong;
+    logic              upper_half;
     logic signed [4:0] fold;
 
-    always_comb begin
-        coarse_fold = '0;
-        for (int i = 1; i < 8; i++)
-            coarse_fold = coarse_fold + 4'(coarse_q[i]);
-        fold = 5'(coarse_fold);
-        if (coarse_fold[0] != fine_odd)
-            fold = position[2] ? fold - 5'sd1 : fold + 5'sd1;
-    end
+    assign coarse_fold  = ones({coarse_q, 1'b0});
+    assign parity_wrong = coarse_fold[0] ^ fine_odd;
+    assign upper_half   = position[2];
+    assign fold = !parity_wrong ? 5'(coarse_fold)
+                : upper_half    ? 5'(coarse_fold) - 5'sd1
+                :                 5'(coarse_fold) + 5'sd1;
 
     logic [5:0] binary;
 
-    always_comb begin
-        if (under_q || fold < 0)
-            binary = 6'd0;
-        else if (over_q || fold > 7)
-            binary = 6'd63;
-        else
-            binary = {fold[2:0], position};
-    end
+    assign binary = (under_q || fold < 0) ? 6'd0
+                  : (over_q || fold > 7)  ? 6'd63
+                  : {fold[2:0], position};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

@@ -1,0 +1,126 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import ramp  # noqa: E402
+import static  # noqa: E402
+import waves  # noqa: E402
+
+PERIOD = 50e-9
+LEVEL = 1.2
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def converter_run(path, codes, latency=1):
+    """A clocked run whose output code after sampling edge n (after reset) is codes[n], `latency` edges later."""
+    time = np.arange(0, (len(codes) + latency + 4) * PERIOD, 1e-9)
+    phase = (time % PERIOD) / PERIOD
+    clock = np.where(phase < 0.5, LEVEL, 0.0)
+    reset = np.where(time > 0.9 * PERIOD, LEVEL, 0.0)
+    edge_index = np.floor(time / PERIOD).astype(int) - 1
+    shown = np.clip(edge_index - latency, 0, len(codes) - 1)
+    code = np.where(edge_index >= latency, np.asarray(codes)[shown], 0)
+    columns = {"time": time, "v(vinsrc)": 0.64 + 0.005 * time / PERIOD, "v(clk)": clock, "v(rst)": reset,
+               "v(xdut.tap5)": np.full_like(time, 0.64), "v(xdut.tap21)": np.full_like(time, 0.96)}
+    for bit in range(6):
+        columns[f"v(d{bit})"] = LEVEL * ((code >> bit) & 1)
+    return write_table(path, columns)
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        waves.read_table(tmp_path / "absent.txt", ["time"])
+
+
+def test_read_table_garbled_line(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 abc\n2e-9 3\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        waves.read_table(path, ["time", "v(a)"])
+
+
+def test_read_table_missing_column(tmp_path):
+    path = write_table(tmp_path / "run.txt", {"time": np.arange(4.0), "v(a)": np.ones(4)})
+    with pytest.raises(ValueError, match="no column v\\(b\\)"):
+        waves.read_table(path, ["time", "v(b)"])
+
+
+def test_aligned_codes_take_the_code_one_edge_later(tmp_path):
+    codes = [5, 9, 17, 33, 2, 63, 0, 40]
+    path = converter_run(tmp_path / "run.txt", codes)
+    vin, code, bottom, top = waves.aligned_codes(path, len(codes), 1)
+    assert list(code) == codes
+    assert (bottom, top) == (0.64, 0.96)
+    assert np.all(np.diff(vin) > 0)
+
+
+def test_aligned_codes_with_the_wrong_latency_differ(tmp_path):
+    codes = [5, 9, 17, 33, 2, 63, 0, 40]
+    path = converter_run(tmp_path / "run.txt", codes, latency=2)
+    _, code, _, _ = waves.aligned_codes(path, len(codes), 1)
+    assert list(code) != codes
+
+
+def test_aligned_codes_too_short_a_run(tmp_path):
+    path = converter_run(tmp_path / "run.txt", [1, 2, 3])
+    with pytest.raises(ValueError, match="clock edges"):
+        waves.aligned_codes(path, 10, 1)
+
+
+def test_ideal_codes_against_the_end_taps():
+    vin = np.array([0.63, 0.6401, 0.6449, 0.6451, 0.8, 0.9599, 0.97])
+    assert list(ramp.ideal_codes(vin, 0.64, 0.96)) == [0, 0, 0, 1, 32, 63, 63]
+
+
+def comparator_table(vin):
+    """Ideal comparator track outputs: fine j crosses 5j mV into each fold, coarse k at fold k."""
+    phase = 2 * np.pi * (vin - 0.64) / 0.080
+    table = {"v-sweep": vin, "bottom": np.full_like(vin, 0.64), "top": np.full_like(vin, 0.96)}
+    for j in range(8):
+        table[f"fine{j}"] = np.sin(phase - j * np.pi / 8)
+    for k in range(1, 8):
+        table[f"coarse{k}"] = vin - (0.64 + 0.04 * k)
+    table["under"] = 0.63 - vin
+    table["over"] = vin - 0.97
+    return table
+
+
+def test_encoded_ideal_transfer():
+    vin = np.arange(0.6, 1.0, 0.0001) + 0.00005
+    expected = np.clip(np.floor((vin - 0.64) / 0.005), 0, 63)
+    assert np.array_equal(static.encoded(comparator_table(vin)), expected)
+
+
+def test_encoded_corrects_a_late_coarse_comparator():
+    vin = np.array([0.7625, 0.7575])
+    table = comparator_table(vin)
+    table["coarse3"] = vin - 0.768
+    assert list(static.encoded(table)) == [24, 23]
+
+
+def test_static_transitions_of_an_ideal_converter():
+    vin = np.arange(0.62, 0.98, 0.00025)
+    points = static.transitions(comparator_table(vin))
+    assert np.allclose(points, 0.64 + 0.005 * np.arange(1, 64), atol=1e-5)
+
+
+def test_track_changes_count_only_the_low_phase(tmp_path):
+    time = np.arange(0, 4 * PERIOD, 0.5e-9)
+    clock = np.where((time % PERIOD) < PERIOD / 2, LEVEL, 0.0)
+    columns = {"time": time, "v(clk)": clock}
+    for name in ramp.COMPARATORS:
+        columns[name] = np.zeros_like(time)
+    columns["v(c3)"] = np.where(time > 1.2 * PERIOD, LEVEL, 0.0)
+    columns["v(t2)"] = np.where(time > 2.7 * PERIOD, LEVEL, 0.0)
+    path = write_table(tmp_path / "ramp.txt", columns)
+    assert ramp.track_changes(path) == 1

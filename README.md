@@ -48,7 +48,33 @@ The comparators sample on the rising edge of CLK and hold their decision until t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from simulation of the schematic (SPICE netlists with estimated wire loads, no layout extracted), in the run of `signoff run signoff/putfold.toml` that `.ci/run` made on a clean clone on 2026-12-20. The table is signoff's spec/table.md of that run. Rows that are missed or not measured are listed, with their reasons, in signoff/pending, so the verdict of that run was SIGNOFF OPEN, not SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 128 clocked conversions of a full-scale ramp, distinct output codes (transistors, core extracted once drawn) | at least 64 | 64 |  | tt | 64 | 64 | met on the schematic |
+| 128 clocked conversions of a full-scale ramp, worst output code error against the ladder's own end taps | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| static \|DNL\| at typical (transistors, core extracted once drawn) | at most 0.5 | 0.0152 | LSB | tt | 0.0152 | 0.0152 | met on the schematic |
+| static missing codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| static \|DNL\| | at most 0.8 | 0.0152 | LSB | tt | 0.0075 | 0.0152 | met on the schematic |
+| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical | at most 1 | 9.6031 | LSB | tt sample 5 | 1.2762 | 9.6031 | missed on the schematic |
+| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical, stretch | at most 0.5 | 9.6031 | LSB | tt sample 5 | 1.2762 | 9.6031 | missed on the schematic (stretch) |
+| SNDR, coherent 128-point record, fin = 2.34375 MHz at 20 MS/s, -0.5 dBFS | at least 33 | 33.739 | dB | ss_cold | 33.739 | 34.728 | met on the schematic |
+| folding-current -3 dB bandwidth, VIN through 200 ohm to a comparator input (core extracted once drawn) | at least 160 | 73.809 | MHz | ff_hot | 73.809 | 81.947 | missed on the schematic |
+| total power from the supply and the ladder reference, 20 MS/s, 1.2 V, 27 C | at most 4 | 3.1496 | mW | tt | 3.1496 | 3.1496 | met on the schematic |
+| bias start-up, supply ramp end to bias current within 2 percent of final, worst of a 1 us and a 100 us ramp | at most 5 | 0.175 | us | ss_cold | 0.007 | 0.175 | met on the schematic |
+| model against transistors, worst code transition difference | at most 0.3 |  | LSB |  |  |  | not measured |
+| model SNDR at fin = 9.84375 MHz, slow corner, stretch | at least 33 |  | dB |  |  |  | not measured (stretch) |
+| encoder self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
+| encoder reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| encoder through the sg13g2_stdcell flow, routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| encoder worst setup slack at slow and fast corners, 5 percent derate, 50 ns clock | at least 0 |  | ns |  |  |  | not measured |
+| encoder worst hold slack at slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| input-referred tanh scale of one preamplifier and folding pair | at least 20, at most 28 | 20.784 | mV | ss_cold | 20.784 | 25.738 | met on the schematic |
+| comparator outputs that move while CLK is low, 32 conversions over the first folds | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| codes other than 0 or 63 for inputs more than 1 LSB outside the full scale, ramp from 0.5 to 1.1 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| under-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least -3.5, at most -0.5 | -1.9987 | LSB | ss_cold | -1.9993 | -1.9987 | met on the schematic |
+| over-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least 64.5, at most 67.5 | 66 | LSB | tt | 66 | 66 | met on the schematic |
 
 ## Use
 
