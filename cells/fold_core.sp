@@ -4,87 +4,87 @@
 xma0p IA OP1 ta0 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ w/l 40 keeps 5 uA a side below inversion coefficient 0.1
 xma0n IAN ON1 ta0 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ matched to its partner
 xta0 ta0 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
-xma1p IAN OP3 ta1 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma1n IA ON3 ta1 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta1 ta1 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma2p IA OP5 ta2 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma2n IAN ON5 ta2 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta2 ta2 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma3p IAN OP7 ta3 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma3n IA ON7 ta3 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta3 ta3 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma4p IA OP9 ta4 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma4n IAN ON9 ta4 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta4 ta4 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma5p IAN OP11 ta5 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma5n IA ON11 ta5 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta5 ta5 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma6p IA OP13 ta6 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma6n IAN ON13 ta6 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta6 ta6 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma7p IAN OP15 ta7 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma7n IA ON15 ta7 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta7 ta7 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma8p IA OP17 ta8 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma8n IAN ON17 ta8 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta8 ta8 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma9p IAN OP19 ta9 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma9n IA ON19 ta9 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta9 ta9 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma10p IA OP21 ta10 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma10n IAN ON21 ta10 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta10 ta10 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma11p IAN OP23 ta11 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma11n IA ON23 ta11 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta11 ta11 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xma12p IA OP25 ta12 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xma12n IAN ON25 ta12 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xta12 ta12 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
+xma1p IAN OP3 ta1 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma1n IA ON3 ta1 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta1 ta1 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma2p IA OP5 ta2 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma2n IAN ON5 ta2 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta2 ta2 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma3p IAN OP7 ta3 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma3n IA ON7 ta3 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta3 ta3 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma4p IA OP9 ta4 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma4n IAN ON9 ta4 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta4 ta4 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma5p IAN OP11 ta5 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma5n IA ON11 ta5 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta5 ta5 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma6p IA OP13 ta6 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma6n IAN ON13 ta6 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta6 ta6 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma7p IAN OP15 ta7 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma7n IA ON15 ta7 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta7 ta7 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma8p IA OP17 ta8 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma8n IAN ON17 ta8 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta8 ta8 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma9p IAN OP19 ta9 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma9n IA ON19 ta9 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta9 ta9 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma10p IA OP21 ta10 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma10n IAN ON21 ta10 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta10 ta10 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma11p IAN OP23 ta11 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma11n IA ON23 ta11 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta11 ta11 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xma12p IA OP25 ta12 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xma12n IAN ON25 ta12 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xta12 ta12 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
 
 * folder B, pairs on taps 0.54 to 1.02 V
-xmb0p IB OP0 tb0 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb0n IBN ON0 tb0 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb0 tb0 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb1p IBN OP2 tb1 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb1n IB ON2 tb1 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb1 tb1 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb2p IB OP4 tb2 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb2n IBN ON4 tb2 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb2 tb2 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb3p IBN OP6 tb3 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb3n IB ON6 tb3 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb3 tb3 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb4p IB OP8 tb4 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb4n IBN ON8 tb4 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb4 tb4 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb5p IBN OP10 tb5 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb5n IB ON10 tb5 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb5 tb5 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb6p IB OP12 tb6 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb6n IBN ON12 tb6 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb6 tb6 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb7p IBN OP14 tb7 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb7n IB ON14 tb7 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb7 tb7 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb8p IB OP16 tb8 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb8n IBN ON16 tb8 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb8 tb8 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb9p IBN OP18 tb9 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb9n IB ON18 tb9 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb9 tb9 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb10p IB OP20 tb10 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb10n IBN ON20 tb10 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb10 tb10 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb11p IBN OP22 tb11 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb11n IB ON22 tb11 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb11 tb11 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
-xmb12p IB OP24 tb12 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xmb12n IBN ON24 tb12 VSS sg13_lv_nmos w=16u l=0.4u ng=2
-xtb12 tb12 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u
+xmb0p IB OP0 tb0 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb0n IBN ON0 tb0 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb0 tb0 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb1p IBN OP2 tb1 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb1n IB ON2 tb1 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb1 tb1 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb2p IB OP4 tb2 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb2n IBN ON4 tb2 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb2 tb2 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb3p IBN OP6 tb3 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb3n IB ON6 tb3 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb3 tb3 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb4p IB OP8 tb4 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb4n IBN ON8 tb4 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb4 tb4 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb5p IBN OP10 tb5 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb5n IB ON10 tb5 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb5 tb5 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb6p IB OP12 tb6 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb6n IBN ON12 tb6 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb6 tb6 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb7p IBN OP14 tb7 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb7n IB ON14 tb7 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb7 tb7 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb8p IB OP16 tb8 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb8n IBN ON16 tb8 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb8 tb8 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb9p IBN OP18 tb9 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb9n IB ON18 tb9 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb9 tb9 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb10p IB OP20 tb10 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb10n IBN ON20 tb10 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb10 tb10 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb11p IBN OP22 tb11 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb11n IB ON22 tb11 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb11 tb11 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+xmb12p IB OP24 tb12 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xmb12n IBN ON24 tb12 VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ as xma0p, every pair alike
+xtb12 tb12 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
 
 * summing-node dc sources
 xsia IA PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40  $ ten 10 uA units, 2.5 Iss above the peak sink for cascode gm
-xsian IAN PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40
-xsib IB PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40
-xsibn IBN PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40
+xsian IAN PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40  $ as xsia, matched sources
+xsib IB PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40  $ as xsia, matched sources
+xsibn IBN PBIAS VDD VDD sg13_lv_pmos w=320u l=2u ng=40  $ as xsia, matched sources
 .ends fold_core

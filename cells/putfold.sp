@@ -74,58 +74,58 @@ xovercmp OVP OVN CLKI CLKBI O OB NBIAS VDD VSS comparator
 * estimated wire loads, 0.2 fF/um of route on the upper metals
 xwvin VIN VSS cap_cmim w=7.30u l=7.30u  $ 400 um along the 26 preamplifiers
 xwia IA VSS cap_cmim w=5.16u l=5.16u  $ 200 um across 13 pairs and the interpolator
-xwian IAN VSS cap_cmim w=5.16u l=5.16u
-xwib IB VSS cap_cmim w=5.16u l=5.16u
-xwibn IBN VSS cap_cmim w=5.16u l=5.16u
+xwian IAN VSS cap_cmim w=5.16u l=5.16u  $ as xwia
+xwib IB VSS cap_cmim w=5.16u l=5.16u  $ as xwia
+xwibn IBN VSS cap_cmim w=5.16u l=5.16u  $ as xwia
 xwfp0 FP0 VSS cap_cmim w=3.65u l=3.65u  $ 100 um from the interpolator to a comparator
-xwfn0 FN0 VSS cap_cmim w=3.65u l=3.65u
-xwfp1 FP1 VSS cap_cmim w=3.65u l=3.65u
-xwfn1 FN1 VSS cap_cmim w=3.65u l=3.65u
-xwfp2 FP2 VSS cap_cmim w=3.65u l=3.65u
-xwfn2 FN2 VSS cap_cmim w=3.65u l=3.65u
-xwfp3 FP3 VSS cap_cmim w=3.65u l=3.65u
-xwfn3 FN3 VSS cap_cmim w=3.65u l=3.65u
-xwfp4 FP4 VSS cap_cmim w=3.65u l=3.65u
-xwfn4 FN4 VSS cap_cmim w=3.65u l=3.65u
-xwfp5 FP5 VSS cap_cmim w=3.65u l=3.65u
-xwfn5 FN5 VSS cap_cmim w=3.65u l=3.65u
-xwfp6 FP6 VSS cap_cmim w=3.65u l=3.65u
-xwfn6 FN6 VSS cap_cmim w=3.65u l=3.65u
-xwfp7 FP7 VSS cap_cmim w=3.65u l=3.65u
-xwfn7 FN7 VSS cap_cmim w=3.65u l=3.65u
+xwfn0 FN0 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfp1 FP1 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfn1 FN1 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfp2 FP2 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfn2 FN2 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfp3 FP3 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfn3 FN3 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfp4 FP4 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfn4 FN4 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfp5 FP5 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfn5 FN5 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfp6 FP6 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfn6 FN6 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfp7 FP7 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfn7 FN7 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
 xwkp1 KP1 VSS cap_cmim w=2.58u l=2.58u  $ 50 um from a coarse pair to its comparator
-xwkn1 KN1 VSS cap_cmim w=2.58u l=2.58u
-xwkp2 KP2 VSS cap_cmim w=2.58u l=2.58u
-xwkn2 KN2 VSS cap_cmim w=2.58u l=2.58u
-xwkp3 KP3 VSS cap_cmim w=2.58u l=2.58u
-xwkn3 KN3 VSS cap_cmim w=2.58u l=2.58u
-xwkp4 KP4 VSS cap_cmim w=2.58u l=2.58u
-xwkn4 KN4 VSS cap_cmim w=2.58u l=2.58u
-xwkp5 KP5 VSS cap_cmim w=2.58u l=2.58u
-xwkn5 KN5 VSS cap_cmim w=2.58u l=2.58u
-xwkp6 KP6 VSS cap_cmim w=2.58u l=2.58u
-xwkn6 KN6 VSS cap_cmim w=2.58u l=2.58u
-xwkp7 KP7 VSS cap_cmim w=2.58u l=2.58u
-xwkn7 KN7 VSS cap_cmim w=2.58u l=2.58u
-xwup UP VSS cap_cmim w=2.58u l=2.58u
-xwun UN VSS cap_cmim w=2.58u l=2.58u
-xwovp OVP VSS cap_cmim w=2.58u l=2.58u
-xwovn OVN VSS cap_cmim w=2.58u l=2.58u
+xwkn1 KN1 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkp2 KP2 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkn2 KN2 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkp3 KP3 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkn3 KN3 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkp4 KP4 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkn4 KN4 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkp5 KP5 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkn5 KN5 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkp6 KP6 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkn6 KN6 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkp7 KP7 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwkn7 KN7 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwup UP VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwun UN VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwovp OVP VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
+xwovn OVN VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
 xwqc0 C0 VSS cap_cmim w=3.65u l=3.65u  $ 100 um from a comparator to the encoder
-xwqc1 C1 VSS cap_cmim w=3.65u l=3.65u
-xwqc2 C2 VSS cap_cmim w=3.65u l=3.65u
-xwqc3 C3 VSS cap_cmim w=3.65u l=3.65u
-xwqc4 C4 VSS cap_cmim w=3.65u l=3.65u
-xwqc5 C5 VSS cap_cmim w=3.65u l=3.65u
-xwqc6 C6 VSS cap_cmim w=3.65u l=3.65u
-xwqc7 C7 VSS cap_cmim w=3.65u l=3.65u
-xwqt1 T1 VSS cap_cmim w=3.65u l=3.65u
-xwqt2 T2 VSS cap_cmim w=3.65u l=3.65u
-xwqt3 T3 VSS cap_cmim w=3.65u l=3.65u
-xwqt4 T4 VSS cap_cmim w=3.65u l=3.65u
-xwqt5 T5 VSS cap_cmim w=3.65u l=3.65u
-xwqt6 T6 VSS cap_cmim w=3.65u l=3.65u
-xwqt7 T7 VSS cap_cmim w=3.65u l=3.65u
-xwqu U VSS cap_cmim w=3.65u l=3.65u
-xwqo O VSS cap_cmim w=3.65u l=3.65u
+xwqc1 C1 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqc2 C2 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqc3 C3 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqc4 C4 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqc5 C5 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqc6 C6 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqc7 C7 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqt1 T1 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqt2 T2 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqt3 T3 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqt4 T4 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqt5 T5 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqt6 T6 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqt7 T7 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqu U VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+xwqo O VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
 .ends putfold

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while designing Putfold, with their cause and fix.
+Failures met while designing Putfold, with their cause and fix. The figures here come from schematic simulations at the corner named, made while designing with `signoff sim` or with short decks outside the repository, so they describe the design as it was at that step. The current figures are in the README.
 
 ## Wide PMOS fingers collapse in the kit model
 
