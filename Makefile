@@ -4,7 +4,7 @@ FIN ?= 2.34375e6
 CORNER ?= ss_cold
 PYTHON ?= python3
 
-.PHONY: all build typ corners mc sndr test clean
+.PHONY: all build deps typ corners mc sndr test clean
 
 all: build
 
@@ -14,22 +14,26 @@ build/encoder.vvp: rtl/encoder.sv benches/encoder_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ benches/encoder_cosim.sv rtl/encoder.sv
 
-typ: build
+deps:
+	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
+
+typ: build deps
 	signoff sim $(CONFIG) ramp --corner tt
 	signoff sim $(CONFIG) static --corner tt
 
-corners: build
-	for bench in ramp static sndr bandwidth; do \
+corners: build deps
+	for bench in ramp static sndr bandwidth power startup scale hold overrange; do \
 	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
 
-mc: build
+mc: build deps
 	signoff sim $(CONFIG) static --corner tt --samples $(SEEDS)
 
-sndr: build
+sndr: build deps
 	signoff sim $(CONFIG) sndr --corner $(CORNER) --at fin=$(FIN)
 
-test: build
+test: build deps
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
