@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design, and reviewed again later from the specification and the plan alone. Each finding below was a failing case worked by hand; the table gives its severity, what the design does about it, and the run that covers it with what that run showed. All figures come from schematic simulations with estimated wire loads, in the run named beside them.
+The plan was reviewed before design, and reviewed again later from the specification and the plan alone. Each finding below was a failing case worked by hand; the table gives its severity, what the design does about it, and the run that covers it with what that run showed. All figures come from schematic simulations with estimated wire loads. A bench named beside a figure means its run in the clean-clone `.ci/run` whose table is in the README; the few figures from design-time decks say so.
 
 First review
 ------------
@@ -39,12 +39,12 @@ First review
      - Diode mirrors that copy a folder's DC current either cost offset or put a 5 MHz pole on the summing node.
      - serious
      - Matched PMOS sources out of the signal path supply most of the DC, split PMOS cascodes hold each summing node and divide the rest.
-     - ``bandwidth`` at ss_cold, read at a fine comparator input: 75.5 MHz against 160 MHz. The summing nodes, the preamplifier outputs, the VIN node and the comparator inputs each cost 1 to 2 dB at 100 MHz. Listed in signoff/pending.
+     - ``bandwidth`` at every corner, read at a fine comparator input: 73.8 MHz at ff_hot, 75.5 MHz at ss_cold, against 160 MHz. The same design-time AC run as for R6 shows the summing nodes, the preamplifier outputs, the VIN node and the comparator inputs each costing 1 to 2 dB at 100 MHz. Listed in signoff/pending.
    * - R6
      - A 36 uA preamplifier tail with the folding pair's gate load puts the preamplifier pole at 135 to 235 MHz at ss_cold.
      - serious
      - 55 uA tails (the power budget allows it) and 1 pF decoupling on each ladder tap, which the first bandwidth run showed to be needed because the preamplifiers' tails pull the taps along with VIN.
-     - ``bandwidth``: the preamplifier output pole sits near 250 MHz at tt. The chain as a whole is not met, see R5.
+     - An AC run of the top at tt with probes at each stage (a design-time deck, not a bench): the preamplifier's own pole sits near 250 MHz. The ``bandwidth`` row for the whole chain is not met, see R5.
    * - R7
      - Linear weights of 3:1 leave 0.19 LSB at every quarter point, and the stated interpolation ring crosses in the wrong order.
      - minor
@@ -91,7 +91,7 @@ Second review
    * - S2
      - The preamplifier area needed for offset puts several picofarads on VIN, a pole below the required bandwidth.
      - serious
-     - Not built. The preamplifier devices are 40 um2, not 85, and the VIN node pole is near 280 MHz at tt. Resistive averaging between preamplifier outputs is listed in signoff/pending.
+     - Not built. The preamplifier devices are 40 um2, not 85, and the design-time AC run puts the VIN node pole near 280 MHz at tt. Resistive averaging between preamplifier outputs is listed in signoff/pending.
      - ``bandwidth`` covers the VIN pole with the rest of the chain.
    * - S3
      - The static bench reads the comparators in track and leaves out the offset added at the latching edge.

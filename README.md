@@ -76,6 +76,14 @@ Every figure below comes from simulation of the schematic (SPICE netlists with e
 | under-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least -3.5, at most -0.5 | -1.9987 | LSB | ss_cold | -1.9993 | -1.9987 | met on the schematic |
 | over-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least 64.5, at most 67.5 | 66 | LSB | tt | 66 | 66 | met on the schematic |
 
+Longer runs are make targets, and their results are recorded here, misses too.
+
+| Command | Date | Figure | Source |
+|---|---|---|---|
+| `make sndr FIN=9.84375e6 CORNER=tt` | 2026-12-20 | SNDR 27.6 dB at fin = 9.84375 MHz, tt | schematic |
+
+No binding row applies at that frequency on the transistors. The specification asks 33 dB of the model there, at the slow corner, as a stretch row.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine:
