@@ -49,5 +49,6 @@ def main(argv=None):
 
     return report(parser.prog, args.file, figures)
 
+
 if __name__ == "__main__":
     sys.exit(main())

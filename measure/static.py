@@ -50,5 +50,6 @@ def main(argv=None):
 
     return report(parser.prog, args.file, figures)
 
+
 if __name__ == "__main__":
     sys.exit(main())
