@@ -18,18 +18,34 @@ def near(sweep, signal, place, rising):
     return crossing(sweep[inside], signal[inside], rising)
 
 
+def fine_patterns():
+    """The 16 states of the circular fine code: fine[p:0] high in an even fold, low in an odd one."""
+    states = np.zeros((16, 8), dtype=bool)
+    for state in range(16):
+        position = state % 8
+        states[state, :position + 1] = state < 8
+        states[state, position + 1:] = state >= 8
+    return states
+
+
+PATTERNS = fine_patterns()
+
+
 def encoded(table):
     """Output code at each sweep point from the comparator signs, by the rules of rtl/encoder.sv."""
-    fine = np.array([table[name] > 0 for name in FINE])
-    ones = fine.sum(axis=0)
-    odd = ~fine[0]
-    position = np.where(odd, 7 - ones, ones - 1) & 7
+    fine = np.array([table[name] > 0 for name in FINE]).T
+    distance = (fine[:, None, :] != PATTERNS[None, :, :]).sum(axis=2)
+    nearest = distance == distance.min(axis=1, keepdims=True)
+    between = np.roll(nearest, 1, axis=1) & np.roll(nearest, -1, axis=1)
+    state = np.where(between.any(axis=1), np.argmax(between, axis=1), np.argmax(nearest, axis=1))
+    odd, position = state >= 8, state % 8
     fold = np.array([table[name] > 0 for name in COARSE]).sum(axis=0)
     wrong = (fold % 2 == 1) != odd
     fold = np.where(wrong, np.where(position >= 4, fold - 1, fold + 1), fold)
     code = np.clip(8 * fold + position, 0, 63)
-    code = np.where(fold < 0, 0, np.where(fold > 7, 63, code))
-    return np.where(table["under"] > 0, 0, np.where(table["over"] > 0, 63, code))
+    low = (table["under"] > 0) | (fold < 0)
+    high = (table["over"] > 0) | (fold > 7)
+    return np.where(low, 0, np.where(high, 63, code))
 
 
 def transitions(table):

@@ -35,14 +35,47 @@ module encoder (
             ones = ones + 4'(bits[i]);
     endfunction
 
-    // circular fine code: fine[0] is low in odd folds
+    // circular fine code, 16 states over two folds
+    // Even fold, position p: fine[p:0] high. Odd fold, position p: fine[p:0] low.
+    function automatic logic [7:0] pattern(input int state);
+        pattern = state < 8 ? 8'((9'd1 << (state + 1)) - 9'd1)
+                            : ~8'((9'd1 << (state - 7)) - 9'd1);
+    endfunction
+
+    // nearest state to the whole code. A state whose two neighbours tie as
+    // nearest wins, because one comparator out of order leaves exactly that
+    // tie, so it moves the code by one LSB at most. Otherwise the lowest.
+    function automatic logic [3:0] nearest(input logic [7:0] bits);
+        logic [15:0][3:0] distance;
+        logic [3:0]       least;
+        logic             found;
+        least = 4'd8;
+        for (int state = 0; state < 16; state++) begin
+            distance[state] = ones(bits ^ pattern(state));
+            if (distance[state] < least)
+                least = distance[state];
+        end
+        found   = 1'b0;
+        nearest = '0;
+        for (int state = 0; state < 16; state++)
+            if (!found && distance[(state + 15) % 16] == least && distance[(state + 1) % 16] == least) begin
+                found   = 1'b1;
+                nearest = 4'(state);
+            end
+        for (int state = 0; state < 16; state++)
+            if (!found && distance[state] == least) begin
+                found   = 1'b1;
+                nearest = 4'(state);
+            end
+    endfunction
+
+    logic [3:0] fine_state;
     logic       fine_odd;
-    logic [3:0] fine_ones;
     logic [2:0] position;
 
-    assign fine_odd  = ~fine_q[0];
-    assign fine_ones = ones(fine_q);
-    assign position  = fine_odd ? 3'(4'd7 - fine_ones) : 3'(fine_ones - 4'd1);
+    assign fine_state = nearest(fine_q);
+    assign fine_odd   = fine_state[3];
+    assign position   = fine_state[2:0];
 
     // coarse fold, moved to the fine parity towards the nearer boundary
     logic [3:0]        coarse_fold;

@@ -108,6 +108,17 @@ def test_encoded_corrects_a_late_coarse_comparator():
     assert list(static.encoded(table)) == [24, 23]
 
 
+@pytest.mark.parametrize("comparator", [0, 4, 7])
+def test_encoded_bubble_in_the_fine_code_costs_one_lsb(comparator):
+    # one fine comparator 7 mV late, so it is out of order with its neighbour
+    vin = np.arange(0.6, 1.0, 0.0001) + 0.00005
+    table = comparator_table(vin)
+    phase = 2 * np.pi * (vin - 0.647 - 0.005 * comparator) / 0.080
+    table[f"fine{comparator}"] = np.sin(phase)
+    error = static.encoded(table) - np.clip(np.floor((vin - 0.64) / 0.005), 0, 63)
+    assert np.abs(error).max() == 1
+
+
 def test_static_transitions_of_an_ideal_converter():
     vin = np.arange(0.62, 0.98, 0.00025)
     points = static.transitions(comparator_table(vin))
