@@ -3,8 +3,10 @@ SEEDS ?= 20
 FIN ?= 2.34375e6
 CORNER ?= ss_cold
 PYTHON ?= python3
+BLOCKS ?=
+CORES ?= 8
 
-.PHONY: all build deps typ corners mc sndr test clean
+.PHONY: all build deps typ corners mc sndr budget test clean
 
 all: build
 
@@ -32,6 +34,9 @@ mc: build deps
 
 sndr: build deps
 	signoff sim $(CONFIG) sndr --corner $(CORNER) --at fin=$(FIN)
+
+budget: build deps
+	$(PYTHON) benches/budget.py --samples 10 --cores $(CORES) $(BLOCKS)
 
 test: build deps
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-putfold static transitions, dc sweep with the comparators tracking
+putfold static transitions, dc sweep with the comparators tracking, and their clocked offsets
 
 .include $ROOT/cells/putfold.sp
 
@@ -9,20 +9,55 @@ vref reftsrc 0 {reft}
 rref reftsrc reft 100
 vin vinsrc 0 0.8
 rin vinsrc vin 200
-vclk clk 0 0
+vclk clk 0 dc 0 pulse(0 {vdd} 99.95n 100p 100p 24.9n 50n)
 
 xdut vin reft clk c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o clki vdd 0 putfold
 
 * encoder inputs, loaded as in the converter
 ain [c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dt1 dt2 dt3 dt4 dt5 dt6 dt7 du do] tobits
-.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* the bridges would otherwise force trtol down to 1 in the clocked run
+.option xtrtol=7 method=trap
+
+* offset injection at every comparator input, in uA of drive: positive adds current to INP, negative to INN
+* Only current is added, never drawn, so an input that carries a few uA is not starved.
+vsweep sweep 0 0
+vstair stair 0 dc 0 pwl(0 -1.2 105n -1.2 106n -1.1 155n -1.1 156n -1.0 205n -1.0 206n -0.9 255n -0.9 256n -0.8
++ 305n -0.8 306n -0.7 355n -0.7 356n -0.6 405n -0.6 406n -0.5 455n -0.5 456n -0.4 505n -0.4 506n -0.3
++ 555n -0.3 556n -0.2 605n -0.2 606n -0.1 655n -0.1 656n 0 705n 0 706n 0.1 755n 0.1 756n 0.2 805n 0.2 806n 0.3
++ 855n 0.3 856n 0.4 905n 0.4 906n 0.5 955n 0.5 956n 0.6 1005n 0.6 1006n 0.7 1055n 0.7 1056n 0.8 1105n 0.8 1106n 0.9
++ 1155n 0.9 1156n 1.0 1205n 1.0 1206n 1.1 1255n 1.1 1256n 1.2)
+.subckt inject inp inn sweep stair
+voffset offset 0 0
+bp 0 inp i = 1e-6 * max(0, v(sweep) + v(stair) + v(offset))
+bn 0 inn i = 1e-6 * max(0, -v(sweep) - v(stair) - v(offset))
+.ends inject
+xinjfine0 xdut.fp0 xdut.fn0 sweep stair inject
+xinjfine1 xdut.fp1 xdut.fn1 sweep stair inject
+xinjfine2 xdut.fp2 xdut.fn2 sweep stair inject
+xinjfine3 xdut.fp3 xdut.fn3 sweep stair inject
+xinjfine4 xdut.fp4 xdut.fn4 sweep stair inject
+xinjfine5 xdut.fp5 xdut.fn5 sweep stair inject
+xinjfine6 xdut.fp6 xdut.fn6 sweep stair inject
+xinjfine7 xdut.fp7 xdut.fn7 sweep stair inject
+xinjcoarse1 xdut.kp1 xdut.kn1 sweep stair inject
+xinjcoarse2 xdut.kp2 xdut.kn2 sweep stair inject
+xinjcoarse3 xdut.kp3 xdut.kn3 sweep stair inject
+xinjcoarse4 xdut.kp4 xdut.kn4 sweep stair inject
+xinjcoarse5 xdut.kp5 xdut.kn5 sweep stair inject
+xinjcoarse6 xdut.kp6 xdut.kn6 sweep stair inject
+xinjcoarse7 xdut.kp7 xdut.kn7 sweep stair inject
+xinjunder xdut.un xdut.up sweep stair inject
+xinjover xdut.ovp xdut.ovn sweep stair inject
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
+
+* track transfer along the input
 dc vin 0.62 0.98 0.25m
-* track outputs of every comparator, positive when its Q would be high
 let fine0 = v(xdut.xfine0.outp) - v(xdut.xfine0.outn)
 let fine1 = v(xdut.xfine1.outp) - v(xdut.xfine1.outn)
 let fine2 = v(xdut.xfine2.outp) - v(xdut.xfine2.outn)
@@ -43,5 +78,67 @@ let over = v(xdut.xovercmp.outp) - v(xdut.xovercmp.outn)
 let bottom = v(xdut.tap5)
 let top = v(xdut.tap21)
 wrdata static.txt fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 under over bottom top
+
+* track balance of every comparator in drive, at mid scale
+* A comparator that never balances within 30 uA fails its meas, which voids the run.
+alter vin dc = 0.80
+dc vsweep -30 30 0.5
+meas dc balfine0 when v(xdut.xfine0.outp)=v(xdut.xfine0.outn)
+meas dc balfine1 when v(xdut.xfine1.outp)=v(xdut.xfine1.outn)
+meas dc balfine2 when v(xdut.xfine2.outp)=v(xdut.xfine2.outn)
+meas dc balfine3 when v(xdut.xfine3.outp)=v(xdut.xfine3.outn)
+meas dc balfine4 when v(xdut.xfine4.outp)=v(xdut.xfine4.outn)
+meas dc balfine5 when v(xdut.xfine5.outp)=v(xdut.xfine5.outn)
+meas dc balfine6 when v(xdut.xfine6.outp)=v(xdut.xfine6.outn)
+meas dc balfine7 when v(xdut.xfine7.outp)=v(xdut.xfine7.outn)
+meas dc balcoarse1 when v(xdut.xcoarsecmp1.outp)=v(xdut.xcoarsecmp1.outn)
+meas dc balcoarse2 when v(xdut.xcoarsecmp2.outp)=v(xdut.xcoarsecmp2.outn)
+meas dc balcoarse3 when v(xdut.xcoarsecmp3.outp)=v(xdut.xcoarsecmp3.outn)
+meas dc balcoarse4 when v(xdut.xcoarsecmp4.outp)=v(xdut.xcoarsecmp4.outn)
+meas dc balcoarse5 when v(xdut.xcoarsecmp5.outp)=v(xdut.xcoarsecmp5.outn)
+meas dc balcoarse6 when v(xdut.xcoarsecmp6.outp)=v(xdut.xcoarsecmp6.outn)
+meas dc balcoarse7 when v(xdut.xcoarsecmp7.outp)=v(xdut.xcoarsecmp7.outn)
+meas dc balunder when v(xdut.xundercmp.outp)=v(xdut.xundercmp.outn)
+meas dc balover when v(xdut.xovercmp.outp)=v(xdut.xovercmp.outn)
+alter vsweep dc = 0
+alter @v.xinjfine0.voffset[dc] = balfine0
+alter @v.xinjfine1.voffset[dc] = balfine1
+alter @v.xinjfine2.voffset[dc] = balfine2
+alter @v.xinjfine3.voffset[dc] = balfine3
+alter @v.xinjfine4.voffset[dc] = balfine4
+alter @v.xinjfine5.voffset[dc] = balfine5
+alter @v.xinjfine6.voffset[dc] = balfine6
+alter @v.xinjfine7.voffset[dc] = balfine7
+alter @v.xinjcoarse1.voffset[dc] = balcoarse1
+alter @v.xinjcoarse2.voffset[dc] = balcoarse2
+alter @v.xinjcoarse3.voffset[dc] = balcoarse3
+alter @v.xinjcoarse4.voffset[dc] = balcoarse4
+alter @v.xinjcoarse5.voffset[dc] = balcoarse5
+alter @v.xinjcoarse6.voffset[dc] = balcoarse6
+alter @v.xinjcoarse7.voffset[dc] = balcoarse7
+alter @v.xinjunder.voffset[dc] = balunder
+alter @v.xinjover.voffset[dc] = balover
+
+* clocked decisions on a staircase of 0.1 uA a cycle about each balance
+tran 1n 1.33u
+let fine0 = v(xdut.xfine0.outp) - v(xdut.xfine0.outn)
+let fine1 = v(xdut.xfine1.outp) - v(xdut.xfine1.outn)
+let fine2 = v(xdut.xfine2.outp) - v(xdut.xfine2.outn)
+let fine3 = v(xdut.xfine3.outp) - v(xdut.xfine3.outn)
+let fine4 = v(xdut.xfine4.outp) - v(xdut.xfine4.outn)
+let fine5 = v(xdut.xfine5.outp) - v(xdut.xfine5.outn)
+let fine6 = v(xdut.xfine6.outp) - v(xdut.xfine6.outn)
+let fine7 = v(xdut.xfine7.outp) - v(xdut.xfine7.outn)
+let coarse1 = v(xdut.xcoarsecmp1.outp) - v(xdut.xcoarsecmp1.outn)
+let coarse2 = v(xdut.xcoarsecmp2.outp) - v(xdut.xcoarsecmp2.outn)
+let coarse3 = v(xdut.xcoarsecmp3.outp) - v(xdut.xcoarsecmp3.outn)
+let coarse4 = v(xdut.xcoarsecmp4.outp) - v(xdut.xcoarsecmp4.outn)
+let coarse5 = v(xdut.xcoarsecmp5.outp) - v(xdut.xcoarsecmp5.outn)
+let coarse6 = v(xdut.xcoarsecmp6.outp) - v(xdut.xcoarsecmp6.outn)
+let coarse7 = v(xdut.xcoarsecmp7.outp) - v(xdut.xcoarsecmp7.outn)
+let under = v(xdut.xundercmp.outp) - v(xdut.xundercmp.outn)
+let over = v(xdut.xovercmp.outp) - v(xdut.xovercmp.outn)
+wrdata clocked.txt v(clk) v(stair) fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 under over
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(u) v(o)
 .endc
 .end

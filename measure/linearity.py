@@ -23,6 +23,11 @@ class Linearity:
     lsb: float
     offset: float
 
+    @property
+    def inl_rms_lsb(self):
+        """Rms of the transitions about the best-fit line, in LSB."""
+        return float(np.sqrt(np.mean(self.inl**2)))
+
 
 def dnl_inl(transitions, lsb=None):
     t = np.asarray(transitions, dtype=float)

@@ -125,6 +125,49 @@ def test_static_transitions_of_an_ideal_converter():
     assert np.allclose(points, 0.64 + 0.005 * np.arange(1, 64), atol=1e-5)
 
 
+def clocked_record(track_balance, latch_flip, resistance=0.1):
+    """A clocked run with the drive rising 0.1 uA a cycle from -1.2 uA; per comparator the drive at
+    which its track output crosses zero and the drive above which its latch decides high."""
+    time = np.arange(0, 1.33e-6, 0.5e-9)
+    clock = np.where((time > 99.95e-9) & (((time - 99.95e-9) % PERIOD) < PERIOD / 2), LEVEL, 0.0)
+    step = np.clip(np.floor((time - 105.5e-9) / PERIOD) + 1, 0, 24)
+    drive = -1.2 + 0.1 * step
+    decided = np.clip(np.floor((time - 99.95e-9) / PERIOD), -1, 24)
+    record = {"time": time, "v(clk)": clock, "v(stair)": drive}
+    for name, output in zip(static.COMPARATORS, static.OUTPUTS):
+        record[name] = resistance * (drive - track_balance.get(name, 0.0))
+        high = (-1.2 + 0.1 * decided) > latch_flip.get(name, 0.05)
+        record[output] = np.where((decided >= 0) & high, LEVEL, 0.0)
+    return record
+
+
+def test_clocked_offset_of_one_comparator():
+    # fine comparator 3 latches 0.1 uA above its track balance, the others 0.05 uA off both ways
+    offsets = static.clocked_offsets(clocked_record({"fine3": 0.32}, {"fine3": 0.45}))
+    assert offsets["fine3"] == pytest.approx(0.1 * (0.45 - 0.32), rel=1e-6)
+    assert offsets["fine0"] == pytest.approx(0.1 * 0.05, rel=1e-6)
+
+
+def test_clocked_offset_that_never_flips():
+    with pytest.raises(ValueError, match="coarse2 in the clocked run"):
+        static.clocked_offsets(clocked_record({}, {"coarse2": 2.0}))
+
+
+def test_planted_offset_current_moves_one_comparator_with_alternating_sign():
+    # 0.1 uA at 100 kohm is 10 mV on a track output whose slope at a crossing is 2 pi / 80 mV
+    vin = np.arange(0.62, 0.98, 0.00025)
+    track = comparator_table(vin)
+    offsets = {name: 0.0 for name in static.COMPARATORS}
+    offsets["fine3"] = 0.010
+    shift = static.transitions(static.latched(track, offsets)) - static.transitions(track)
+    expected = np.zeros(63)
+    for fold in range(8):
+        if 8 * fold + 3 <= 63:
+            expected[8 * fold + 2] = (1 if fold % 2 == 0 else -1) * 0.010 / (2 * np.pi / 0.080)
+    assert np.allclose(shift, expected, atol=2e-6)
+    assert np.count_nonzero(np.abs(shift) > 1e-5) == 8
+
+
 def test_track_changes_count_only_the_low_phase(tmp_path):
     time = np.arange(0, 4 * PERIOD, 0.5e-9)
     clock = np.where((time % PERIOD) < PERIOD / 2, LEVEL, 0.0)

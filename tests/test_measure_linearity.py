@@ -27,6 +27,16 @@ def test_ideal_transfer():
     assert result.offset == pytest.approx(0.64, abs=1e-12)
 
 
+def test_rms_about_the_line():
+    # a pattern orthogonal to the best-fit line keeps its rms of 0.3 LSB
+    pattern = np.sin(0.7 * K) + 0.5 * np.cos(2.1 * K)
+    basis = np.column_stack([np.ones(63), K])
+    pattern -= basis @ np.linalg.lstsq(basis, pattern, rcond=None)[0]
+    pattern *= 0.3 / np.sqrt(np.mean(pattern**2))
+    result = dnl_inl(ideal() + LSB * pattern)
+    assert result.inl_rms_lsb == pytest.approx(0.3, rel=1e-9)
+
+
 def test_half_lsb_step_widens_code_below_and_narrows_code_above():
     transitions = ideal()
     transitions[19] += LSB / 2  # T20
