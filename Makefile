@@ -6,7 +6,7 @@ PYTHON ?= python3
 BLOCKS ?=
 CORES ?= 8
 
-.PHONY: all build deps typ corners mc sndr budget test clean
+.PHONY: all build deps typ corners mc sndr budget test clean core core-layout
 
 all: build
 
@@ -20,27 +20,35 @@ deps:
 	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 
-typ: build deps
+typ: build deps core-layout
 	signoff sim $(CONFIG) ramp --corner tt
 	signoff sim $(CONFIG) static --corner tt
 
-corners: build deps
-	for bench in ramp static sndr bandwidth power startup scale hold overrange; do \
+corners: build deps core-layout
+	for bench in ramp static sndr bandwidth power startup scale stability hold overrange; do \
 	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
 
-mc: build deps
+mc: build deps core-layout
 	signoff sim $(CONFIG) static --corner tt --samples $(SEEDS)
 
-sndr: build deps
+sndr: build deps core-layout
 	signoff sim $(CONFIG) sndr --corner $(CORNER) --at fin=$(FIN)
 
-budget: build deps
+budget: build deps core-layout
 	$(PYTHON) benches/budget.py --samples 10 --cores $(CORES) $(BLOCKS)
 
-test: build deps
+test: build deps core-layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/fold_core.toml
 	signoff run $(CONFIG)
+
+core-layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/fold_core.tcl </dev/null
+
+core: core-layout
+	signoff run signoff/fold_core.toml
 
 clean:
 	rm -rf build

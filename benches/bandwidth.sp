@@ -23,9 +23,9 @@ ain [c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dc0 dc1 dc2 dc3 dc4 dc5 
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 .control
-* mid scale, where fine comparator 0 crosses
+* mid scale, where fine comparator 0 crosses, read at its transimpedance outputs, which the latch decides on
 ac dec 40 1e5 1e10
-let middle = db(v(xdut.fp0) - v(xdut.fn0))
+let middle = db(v(xdut.xfine0.outp) - v(xdut.xfine0.outn))
 let target = middle[0] - 3
 meas ac mid_bw_hz when middle = $&target fall=1
 set middle_hz = "$&mid_bw_hz"
@@ -33,7 +33,7 @@ set middle_hz = "$&mid_bw_hz"
 * bottom of the range, where fine comparator 1 crosses in fold 0
 alter vin dc = 0.645
 ac dec 40 1e5 1e10
-let low = db(v(xdut.fp1) - v(xdut.fn1))
+let low = db(v(xdut.xfine1.outp) - v(xdut.xfine1.outn))
 let target = low[0] - 3
 meas ac low_bw_hz when low = $&target fall=1
 set low_hz = "$&low_bw_hz"

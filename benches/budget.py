@@ -13,14 +13,16 @@ sys.path.insert(0, str(ROOT))
 from measure import dnl_inl  # noqa: E402
 
 CONFIG = "signoff/putfold.toml"
+GROUPS = {"comparator": ["transimpedance", "latch"], "preamp": ["preamp", "averaging"],
+          "other": ["ladder", "bias", "coarse_pair", "clock_driver"]}
 MATCHED = re.compile(r"(\s)(sg13_lv_nmos|sg13_lv_pmos|rppd)(\s)")
 FOLDS = 8
 
 
 def quiet_copy(cell, keep):
-    """A cell's netlist with the kit's mismatch switched off in every device, unless the cell is `keep`."""
+    """A cell's netlist with the kit's mismatch switched off in every device, unless the cell is in `keep`."""
     text = (ROOT / "cells" / f"{cell}.sp").read_text()
-    if cell == keep:
+    if cell in keep:
         return text
     lines = []
     for line in text.splitlines():
@@ -80,19 +82,26 @@ def main():
     options = parser.parse_args()
 
     cells = tomllib.loads((ROOT / CONFIG).read_text())["library"]["cells"]
-    blocks = options.blocks or cells
-    unknown = sorted(set(blocks) - set(cells))
+    grouped = {cell for members in GROUPS.values() for cell in members}
+    blocks = options.blocks or [*GROUPS, *(cell for cell in cells if cell not in grouped)]
+    unknown = sorted(block for block in blocks if block not in cells and block not in GROUPS)
     if unknown:
-        sys.exit(f"budget: {', '.join(unknown)} not among the listed cells {cells}")
+        sys.exit(f"budget: {', '.join(unknown)} not among the listed cells {cells} or the groups {list(GROUPS)}")
+    strays = sorted(cell for members in GROUPS.values() for cell in members if cell not in cells)
+    if strays:
+        sys.exit(f"budget: the groups name {', '.join(strays)}, which is not a listed cell")
 
     rows = []
     for block in blocks:
         folder = ROOT / "build" / "budget" / block
         copies = folder / "cells"
         copies.mkdir(parents=True, exist_ok=True)
+        keep = GROUPS.get(block, [block])
         for cell in cells:
-            (copies / f"{cell}.sp").write_text(quiet_copy(cell, block))
-        command = ["signoff", "sim", CONFIG, "static", "--corner", options.corner, "--samples", str(options.samples),
+            (copies / f"{cell}.sp").write_text(quiet_copy(cell, keep))
+        # the schematics, because the mismatch switches live in the copied netlists, not in an extraction
+        command = ["signoff", "sim", CONFIG, "static", "--schematic", "--corner", options.corner,
+                   "--samples", str(options.samples),
                    "-D", f"cells={copies.relative_to(ROOT)}", "--out", str((folder / "run").relative_to(ROOT)),
                    "-j", str(options.cores)]
         print(" ".join(command), flush=True)

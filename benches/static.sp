@@ -18,10 +18,11 @@ ain [c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dc0 dc1 dc2 dc3 dc4 dc5 
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * the bridges would otherwise force trtol down to 1 in the clocked run
-.option xtrtol=7 method=trap
+.option xtrtol=7
 
 * offset injection at every comparator input, in uA of drive: positive adds current to INP, negative to INN
-* Only current is added, never drawn, so an input that carries a few uA is not starved.
+* Only current is added, never drawn, so an input that carries a few uA is not starved. The two sides
+* differ by exactly the drive, and the smooth corner at zero drive keeps the time step out of trouble.
 vsweep sweep 0 0
 vstair stair 0 dc 0 pwl(0 -1.2 105n -1.2 106n -1.1 155n -1.1 156n -1.0 205n -1.0 206n -0.9 255n -0.9 256n -0.8
 + 305n -0.8 306n -0.7 355n -0.7 356n -0.6 405n -0.6 406n -0.5 455n -0.5 456n -0.4 505n -0.4 506n -0.3
@@ -30,8 +31,8 @@ vstair stair 0 dc 0 pwl(0 -1.2 105n -1.2 106n -1.1 155n -1.1 156n -1.0 205n -1.0
 + 1155n 0.9 1156n 1.0 1205n 1.0 1206n 1.1 1255n 1.1 1256n 1.2)
 .subckt inject inp inn sweep stair
 voffset offset 0 0
-bp 0 inp i = 1e-6 * max(0, v(sweep) + v(stair) + v(offset))
-bn 0 inn i = 1e-6 * max(0, -v(sweep) - v(stair) - v(offset))
+bp 0 inp i = 0.5e-6 * (v(sweep) + v(stair) + v(offset) + sqrt((v(sweep) + v(stair) + v(offset))^2 + 0.01))
+bn 0 inn i = 0.5e-6 * (-v(sweep) - v(stair) - v(offset) + sqrt((v(sweep) + v(stair) + v(offset))^2 + 0.01))
 .ends inject
 xinjfine0 xdut.fp0 xdut.fn0 sweep stair inject
 xinjfine1 xdut.fp1 xdut.fn1 sweep stair inject

@@ -22,9 +22,14 @@ xn4 PBIAS core VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ two core copies, 13 uA wit
 xp4 PBIAS PBIAS VDD VDD sg13_lv_pmos w=40u l=2u ng=5 $ five 8u fingers, 1.25 units of the 32u/2u source
 
 * pcas line
+* sumlevel is set near 0.8 V by a resistor drop, which rises with temperature and fast devices,
+* on an nmos diode, which falls with both. pcas sits one cascode vsg below it.
+xp5 sumlevel gate VDD VDD sg13_lv_pmos w=16u l=2u ng=2 $ two core copies, 10 uA
+xrpcas sumlevel sumdiode VSS rppd w=1u l=360u $ about 94 kohm, the rppd of xr1 so the drop follows the core current
+xnpcas sumdiode sumdiode VSS VSS sg13_lv_nmos w=8u l=8u $ long, for about 0.35 V at 5 uA
+xp6 sumlevel PCAS PCAS VDD sg13_lv_pmos w=9.1u l=0.15u ng=13 $ 13 interpolator fingers at 5 uA, the cascodes' current density
 xn5 PCAS core VSS VSS sg13_lv_nmos w=8u l=2u $ one core copy, about 5 uA
-xp5 drop PCAS VDD VDD sg13_lv_pmos w=2.7u l=4u $ triode, drops about 0.35 v for the source devices
-xp6 PCAS PCAS drop VDD sg13_lv_pmos w=16u l=0.5u ng=2 $ two 8u/0.5u cascode replicas at 2.5 uA each
+xcpcas PCAS VSS cap_cmim w=26u l=26u $ 1 pf, holds pcas against the summing-node swing
 
 * start-up
 * kick is held low by xc1 at power-up, so xp8 pulls the core out of its zero-current state.

@@ -1,13 +1,20 @@
 .subckt coarse_pair INP INN OUTP OUTN NBIAS PBIAS PCAS VDD VSS
 
-* pair, sized as the folding pairs so both paths see one delay
-xm1 dn INP tail VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ w/l 40, same as a folding pair
-xm2 dp INN tail VSS sg13_lv_nmos w=16u l=0.4u ng=2  $ matched to xm1
-xt tail NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one 10 uA bias unit
+* pair, the folding pair's device so the preamplifier load and the crossing match
+xm1 dn INP tail VSS sg13_lv_nmos w=24u l=0.5u ng=4  $ as the folding pair
+xm2 dp INN tail VSS sg13_lv_nmos w=24u l=0.5u ng=4  $ matched to xm1
 
-* folded current outputs
-xs1 dn PBIAS VDD VDD sg13_lv_pmos w=40u l=2u ng=5  $ 1.25 units keep about 3 uA in the cascode at full switch
-xs2 dp PBIAS VDD VDD sg13_lv_pmos w=40u l=2u ng=5  $ matched to xs1
-xc1 OUTN PCAS dn VDD sg13_lv_pmos w=16u l=1u ng=2  $ low vsg at up to 15 uA
-xc2 OUTP PCAS dp VDD sg13_lv_pmos w=16u l=1u ng=2  $ matched to xc1
+* tail
+* Four bias units in series give a quarter unit, about 2.5 uA. A full unit would
+* swing each comparator input by 10 uA, and the range comparators take two pairs.
+xt1 tail NBIAS t1 VSS sg13_lv_nmos w=8u l=2u  $ bias unit
+xt2 t1 NBIAS t2 VSS sg13_lv_nmos w=8u l=2u  $ as xt1
+xt3 t2 NBIAS t3 VSS sg13_lv_nmos w=8u l=2u  $ as xt1
+xt4 t3 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ as xt1
+
+* folded current outputs, 2.7 to 5.2 uA each
+xs1 dn PBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=2  $ two 8u fingers of the pbias line, about 5.2 uA
+xs2 dp PBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=2  $ matched to xs1
+xc1 OUTN PCAS dn VDD sg13_lv_pmos w=7u l=0.15u ng=10  $ 10 interpolator fingers, near their current density at 4 uA so dn sits at the summing-node level
+xc2 OUTP PCAS dp VDD sg13_lv_pmos w=7u l=0.15u ng=10  $ matched to xc1
 .ends coarse_pair

@@ -1,3 +1,4 @@
+.include comparator.sp
 .subckt putfold VIN REFT CLK C0 C1 C2 C3 C4 C5 C6 C7 T1 T2 T3 T4 T5 T6 T7 U O CLKI VDD VSS
 
 * reference and bias
@@ -31,9 +32,10 @@ xpre22 VIN TAP22 OP22 ON22 NBIAS VDD VSS preamp
 xpre23 VIN TAP23 OP23 ON23 NBIAS VDD VSS preamp
 xpre24 VIN TAP24 OP24 ON24 NBIAS VDD VSS preamp
 xpre25 VIN REFT OP25 ON25 NBIAS VDD VSS preamp
+xavg OP0 ON0 OP1 ON1 OP2 ON2 OP3 ON3 OP4 ON4 OP5 ON5 OP6 ON6 OP7 ON7 OP8 ON8 OP9 ON9 OP10 ON10 OP11 ON11 OP12 ON12 OP13 ON13 OP14 ON14 OP15 ON15 OP16 ON16 OP17 ON17 OP18 ON18 OP19 ON19 OP20 ON20 OP21 ON21 OP22 ON22 OP23 ON23 OP24 ON24 OP25 ON25 VSS averaging
 
 * folders and interpolation
-xfold OP0 ON0 OP1 ON1 OP2 ON2 OP3 ON3 OP4 ON4 OP5 ON5 OP6 ON6 OP7 ON7 OP8 ON8 OP9 ON9 OP10 ON10 OP11 ON11 OP12 ON12 OP13 ON13 OP14 ON14 OP15 ON15 OP16 ON16 OP17 ON17 OP18 ON18 OP19 ON19 OP20 ON20 OP21 ON21 OP22 ON22 OP23 ON23 OP24 ON24 OP25 ON25 IA IAN IB IBN NBIAS PBIAS VDD VSS fold_core
+xfold OP0 ON0 OP1 ON1 OP2 ON2 OP3 ON3 OP4 ON4 OP5 ON5 OP6 ON6 OP7 ON7 OP8 ON8 OP9 ON9 OP10 ON10 OP11 ON11 OP12 ON12 OP13 ON13 OP14 ON14 OP15 ON15 OP16 ON16 OP17 ON17 OP18 ON18 OP19 ON19 OP20 ON20 OP21 ON21 OP22 ON22 OP23 ON23 OP24 ON24 OP25 ON25 IA IAN IB IBN NBIAS VDD VSS fold_core
 xinterp IA IAN IB IBN FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 PCAS VDD interpolator
 
 * coarse pairs on the fold boundaries 0.68 to 0.92 V
@@ -73,10 +75,6 @@ xovercmp OVP OVN CLKI CLKBI O OB NBIAS VDD VSS comparator
 
 * estimated wire loads, 0.2 fF/um of route on the upper metals
 xwvin VIN VSS cap_cmim w=7.30u l=7.30u  $ 400 um along the 26 preamplifiers
-xwia IA VSS cap_cmim w=5.16u l=5.16u  $ 200 um across 13 pairs and the interpolator
-xwian IAN VSS cap_cmim w=5.16u l=5.16u  $ as xwia
-xwib IB VSS cap_cmim w=5.16u l=5.16u  $ as xwia
-xwibn IBN VSS cap_cmim w=5.16u l=5.16u  $ as xwia
 xwfp0 FP0 VSS cap_cmim w=3.65u l=3.65u  $ 100 um from the interpolator to a comparator
 xwfn0 FN0 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
 xwfp1 FP1 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0

@@ -30,10 +30,10 @@ def test_fold_to_fold_offset_is_not_a_comparator_path():
 
 
 def test_quiet_copy_switches_mismatch_off_outside_the_kept_block():
-    quiet = budget.quiet_copy("preamp", "comparator")
+    quiet = budget.quiet_copy("preamp", ["latch"])
     devices = [line for line in quiet.splitlines() if line.lower().startswith("x")]
     assert devices and all(" mm_ok=0 " in line for line in devices)
-    assert budget.quiet_copy("preamp", "preamp") == (budget.ROOT / "cells" / "preamp.sp").read_text()
+    assert budget.quiet_copy("preamp", ["preamp"]) == (budget.ROOT / "cells" / "preamp.sp").read_text()
 
 
 def test_garbled_transitions_file(tmp_path):

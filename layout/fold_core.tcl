@@ -1,0 +1,451 @@
+# fold_core drawn from cells/fold_core.sp
+# make core-layout runs: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/fold_core.tcl
+
+# devices, as in the schematic (w is the total width, ng the finger count)
+set pairs 13
+array set pair   {w 24  l 0.5 ng 4}
+array set tail   {w 24  l 8   ng 4}
+array set diode  {w 12  l 8   ng 2}
+array set rept   {w 12  l 8   ng 2}
+array set unit   {w 8   l 2   ng 1}
+array set turn   {w 32  l 2   ng 4}
+array set source {w 120 l 1.6 ng 15}
+array set repp   {w 8   l 1.6 ng 1}
+array set res    {w 1   l 60}
+array set cap    {w 36  l 36}
+
+set out build/layout
+file mkdir $out
+
+# a fixed seed keeps the generated cell names, and so the GDS, the same from run to run
+random seed 1
+drc off
+snap internal
+load fold_core
+
+# helpers
+proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect_box {x1 y1 x2 y2} { box values [snap $x1] [snap $y1] [snap $x2] [snap $y2] }
+
+proc rect {layer x1 y1 x2 y2} {
+    rect_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# metal pads and cuts from metal $from up to metal $to, centred on x y
+# on a poly contact row the metal1 pad keeps the row's own height, clear of the diffusion strips
+proc stack {x y from to {row 0}} {
+    for {set m $from} {$m <= $to} {incr m} {
+        set h [expr {($m == 1 && $row) ? 0.105 : 0.2}]
+        rect metal$m [expr {$x - 0.2}] [expr {$y - $h}] [expr {$x + 0.2}] [expr {$y + $h}]
+    }
+    for {set m $from} {$m < $to} {incr m} {
+        rect via$m [expr {$x - 0.11}] [expr {$y - 0.11}] [expr {$x + 0.11}] [expr {$y + 0.11}]
+    }
+}
+
+proc hline {layer x1 x2 y {width 0.2}} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vline {layer x y1 y2 {width 0.3}} {
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc tap {kind x1 x2 y} {
+    rect ${kind}d $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect ${kind}c [expr {$x1 + 0.12}] [expr {$y - 0.08}] [expr {$x2 - 0.12}] [expr {$y + 0.08}]
+}
+
+proc text {name layer x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+}
+
+# one kit cell a device type, placed by centre x and bottom y
+proc make {key device args} {
+    global size
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device ${key}_proto {*}$args viasrc 0 viadrn 0 viagate 0 doports 0
+    set def [instance list celldef ${key}_proto]
+    lassign [box values] x1 y1 x2 y2
+    set size($def) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    select cell ${key}_proto
+    delete
+    return $def
+}
+
+proc place {def cx by {orient 0}} {
+    global size
+    lassign $size($def) w h
+    if {$orient == 90} { lassign [list $h $w] w h }
+    box values [snap [expr {$cx - $w / 2.0}]] [snap $by] [snap [expr {$cx + $w / 2.0}]] [snap [expr {$by + $h}]]
+    if {$orient == 90} { getcell $def 90 } else { getcell $def }
+}
+
+proc height {def} { global size; return [lindex $size($def) 1] }
+proc width {def} { global size; return [lindex $size($def) 0] }
+
+# column x of a generator cell with nf fingers of length l, centred on cx
+proc column {cx l nf c} { return [expr {$cx + ($c - $nf / 2.0) * ($l + 0.38)}] }
+
+# kit cells
+set fw_pair [expr {double($pair(w)) / $pair(ng)}]
+set fw_tail [expr {double($tail(w)) / $tail(ng)}]
+set fw_src  [expr {double($source(w)) / $source(ng)}]
+set nf_pair [expr {2 * $pair(ng)}]
+set nf_turn [expr {2 * $turn(ng)}]
+set nf_src  [expr {2 * $source(ng)}]
+set centre_rows [expr {$diode(ng) + $rept(ng)}]
+
+set pair_cell [make pair sg13_lv_nmos w $fw_pair l $pair(l) nf $nf_pair topc 1 botc 0]
+set tail_cell [make tail sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $tail(ng) poverlap 1]
+set centre_cell [make centre sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $centre_rows poverlap 1]
+set src_cell [make src sg13_lv_pmos w $fw_src l $source(l) nf $nf_src m 2 poverlap 1 conn_gates 1]
+set src_dummy [make srcdummy sg13_lv_pmos w $fw_src l $source(l) nf 2 m 2 poverlap 1 conn_gates 1]
+set turn_cell [make turn sg13_lv_pmos w [expr {double($turn(w)) / $turn(ng)}] l $turn(l) nf $nf_turn conn_gates 1 topc 1 botc 0]
+set unit_cell [make unit sg13_lv_nmos w [expr {double($unit(w)) / $unit(ng)}] l $unit(l) nf $unit(ng) topc 1 botc 0]
+set repp_cell [make repp sg13_lv_pmos w [expr {double($repp(w)) / $repp(ng)}] l $repp(l) nf $repp(ng) topc 1 botc 0]
+box values 0 0 0 0
+magic::gencell sg13g2::rppd res_proto w $res(w) l $res(l) bar 0 guard 0 doports 0
+set res_cell [instance list celldef res_proto]
+lassign [box values] x1 y1 x2 y2
+set size($res_cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+select cell res_proto
+delete
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim cap_proto w $cap(w) l $cap(l) wmax $cap(w) lmax $cap(l) doports 0
+set cap_cell [instance list celldef cap_proto]
+lassign [box values] x1 y1 x2 y2
+set size($cap_cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+select cell cap_proto
+delete
+
+# floorplan: one column a pair and its tail, dummies at both ends and between the folders
+set columns [expr {2 * $pairs + 3}]
+set centre [expr {$pairs + 1}]
+set half_tail [expr {($tail(l) + 0.38) / 2.0}]
+set pitch [expr {max([width $tail_cell], [width $pair_cell]) + 0.72}]
+proc xcol {j} { global pitch; return [expr {5.0 + $j * $pitch}] }
+set left [expr {[xcol 0] - $pitch / 2.0}]
+set right [expr {[xcol [expr {$columns - 1}]] + $pitch / 2.0}]
+
+set y_tap0 0.5
+set y_tail 1.5
+set tail_top [expr {$y_tail + [height $tail_cell]}]
+set y_tap1 [expr {$tail_top + 0.8}]
+set y_pair [expr {$tail_top + 1.6}]
+set pair_bottom [expr {$y_pair + 0.18}]
+set pair_top [expr {$pair_bottom + $fw_pair}]
+set y_gate [expr {$y_pair + [height $pair_cell] - 0.15}]
+set y_tailbar [expr {$pair_bottom + 0.8}]
+set y_line(0) [expr {$pair_bottom + 1.8}]
+set y_line(1) [expr {$pair_top - 0.9}]
+set y_track(p) [expr {$y_gate + 0.6}]
+set y_track(n) [expr {$y_gate + 1.2}]
+set y_jog [expr {$y_gate + 1.7}]
+set y_ntail [expr {$y_gate + 2.3}]
+set y_ntap [expr {$y_gate + 3.2}]
+set y_band [expr {$y_gate + 4.0}]
+
+proc row_bottom {y0 w r} { return [expr {$y0 + 0.37 + $r * ($w + 0.44)}] }
+
+# substrate taps below, between and above the tail array
+tap ps $left $right $y_tap0
+tap ps $left $right $y_tap1
+
+# tail array
+set ntail_x1 [expr {[xcol 1] - $half_tail - 0.15}]
+set ntail_x2 [expr {[xcol [expr {$columns - 2}]] + $half_tail + 0.15}]
+hline metal1 $ntail_x1 $ntail_x2 [expr {$tail_top - 0.15}] 0.21
+for {set j 0} {$j < $columns} {incr j} {
+    set x [xcol $j]
+    set cell [expr {$j == $centre ? $centre_cell : $tail_cell}]
+    set rows [expr {$j == $centre ? $centre_rows : $tail(ng)}]
+    place $cell $x $y_tail
+    set xl [expr {$x - $half_tail}]
+    set xr [expr {$x + $half_tail}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set ym [expr {[row_bottom $y_tail $fw_tail $r] + $fw_tail / 2.0}]
+        stack $xl $ym 1 2
+        stack $xr $ym 1 2
+    }
+    set y_first [expr {[row_bottom $y_tail $fw_tail 0] + $fw_tail / 2.0}]
+    vline metal2 $xr $y_tap0 $y_tap1
+    if {$j == 0} { text VSS metal2 $xr [expr {($y_tap0 + $y_tap1) / 2.0}] }
+    stack $xr $y_tap0 1 2
+    stack $xr $y_tap1 1 2
+    if {$j == 0 || $j == $columns - 1} {
+        # dummy column, every terminal on VSS
+        vline metal2 $xl $y_tap0 $y_tap1
+        stack $xl $y_tap0 1 2
+        stack $xl $y_tap1 1 2
+        stack $x [expr {$tail_top - 0.15}] 1 2 1
+        vline metal2 $x [expr {$tail_top - 0.15}] $y_tap1
+    } elseif {$j == $centre} {
+        # replica tail below, tail diode above, both on the tails' gate line
+        set y_rept [expr {[row_bottom $y_tail $fw_tail [expr {$rept(ng) - 1}]] + $fw_tail / 2.0}]
+        vline metal2 $xl [expr {$y_first - 0.2}] [expr {$y_rept + 0.2}]
+        stack $xl $y_rept 2 3
+        set y_diode [expr {[row_bottom $y_tail $fw_tail $rept(ng)] + $fw_tail / 2.0}]
+        vline metal2 $xl [expr {$y_diode - 0.2}] $y_ntail
+        stack $xl [expr {$tail_top - 0.15}] 1 2 1
+        set x_ntail $xl
+        set x_psrc $xl
+        set y_psrc0 $y_rept
+    } else {
+        vline metal2 $xl [expr {$y_first - 0.2}] $y_tailbar
+    }
+}
+
+# pair row: each pair's fingers ABBA about its tail node, drains shared by two fingers
+proc pattern {k} { return [expr {(($k + 1) / 2) % 2}] }
+set pair_l [expr {$pair(l) + 0.38}]
+for {set j 0} {$j < $columns} {incr j} {
+    set x [xcol $j]
+    place $pair_cell $x $y_pair
+    set xl [expr {$x - $half_tail}]
+    if {$j == 0 || $j == $centre || $j == $columns - 1} {
+        # dummy pair on VSS
+        for {set c 0} {$c <= $nf_pair} {incr c} { stack [column $x $pair(l) $nf_pair $c] $y_tailbar 1 2 }
+        hline metal2 [column $x $pair(l) $nf_pair 0] [column $x $pair(l) $nf_pair $nf_pair] $y_tailbar 0.3
+        hline metal1 [expr {[column $x $pair(l) $nf_pair 0] + 0.2}] [expr {[column $x $pair(l) $nf_pair $nf_pair] - 0.2}] $y_gate 0.21
+        stack $x $y_gate 1 2 1
+        stack $x $y_tap1 1 2
+        vline metal2 $x $y_gate $y_tap1
+        continue
+    }
+
+    # folder A on odd taps, folder B on even taps
+    if {$j < $centre} {
+        set k [expr {$j - 1}]
+        set input [expr {2 * $k + 1}]
+    } else {
+        set k [expr {$j - $centre - 1}]
+        set input [expr {2 * $k}]
+    }
+    set folder [expr {$j < $centre ? "A" : "B"}]
+
+    # tail node
+    for {set c 0} {$c <= $nf_pair} {incr c 2} { stack [column $x $pair(l) $nf_pair $c] $y_tailbar 1 2 }
+    hline metal2 [expr {$xl - 0.15}] [column $x $pair(l) $nf_pair $nf_pair] $y_tailbar 0.3
+
+    # drains to the summing lines, the p device on the first line in even pairs
+    for {set d 0} {$d < $pair(ng)} {incr d} {
+        set device [pattern $d]
+        set line [expr {($device + $k) % 2}]
+        set xd [column $x $pair(l) $nf_pair [expr {2 * $d + 1}]]
+        stack $xd $y_line($line) 1 3
+        lappend drains($folder,$line) $xd
+    }
+
+    # gates, each drain's two fingers joined at the top, then to its device's track
+    foreach name {p n} { set groups($name) {} }
+    for {set d 0} {$d < $pair(ng)} {incr d} {
+        set name [expr {[pattern $d] ? "n" : "p"}]
+        set xd [column $x $pair(l) $nf_pair [expr {2 * $d + 1}]]
+        hline metal1 [expr {$xd - $pair_l / 2.0 - 0.215}] [expr {$xd + $pair_l / 2.0 + 0.215}] $y_gate 0.21
+        vline metal1 $xd $y_gate $y_track($name) 0.3
+        stack $xd $y_track($name) 1 2
+        lappend groups($name) $xd
+    }
+    foreach name {p n} port [list OP$input ON$input] {
+        set xs [lsort -real $groups($name)]
+        hline metal2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $y_track($name)
+        text $port metal2 [expr {[lindex $xs 0] + 0.6}] $y_track($name)
+    }
+}
+
+# summing lines over the drains, spread apart and below the gate tracks
+set x_riser(IA)  [expr {[xcol $centre] - $half_tail - 1.8}]
+set x_riser(IAN) [expr {[xcol $centre] - $half_tail - 1.1}]
+set x_riser(IB)  [expr {[xcol $centre] + $half_tail + 1.1}]
+set x_riser(IBN) [expr {[xcol $centre] + $half_tail + 1.8}]
+foreach folder {A B} nodes {{IA IAN} {IB IBN}} {
+    foreach line {0 1} node $nodes {
+        set xs [lsort -real [concat $drains($folder,$line) $x_riser($node)]]
+        hline metal3 [lindex $xs 0] [lindex $xs end] $y_line($line)
+        stack $x_riser($node) $y_line($line) 3 4
+        text $node metal3 [expr {[lindex $xs 0] + 0.6}] $y_line($line)
+    }
+}
+
+# pmos band: nwell with its tie below, every source on VDD through m1 or m2
+set x_src [xcol $centre]
+set src_w [width $src_cell]
+set dummy_w [width $src_dummy]
+set x_dummy(0) [expr {$x_src - $src_w / 2.0 - 0.6 - $dummy_w / 2.0}]
+set x_dummy(1) [expr {$x_src + $src_w / 2.0 + 0.6 + $dummy_w / 2.0}]
+set band_top [expr {$y_band + [height $src_cell]}]
+set x_unit [xcol 0]
+set x_repp [expr {$x_dummy(0) - $dummy_w / 2.0 - 1.0 - [width $repp_cell] / 2.0}]
+set x_turn [expr {$x_repp - [width $repp_cell] / 2.0 - 1.5 - [width $turn_cell] / 2.0}]
+set x_cap [expr {$x_dummy(1) + $dummy_w / 2.0 + 4.0}]
+set nwell_x1 [expr {$x_turn - [width $turn_cell] / 2.0 - 0.5}]
+set nwell_x2 [expr {$x_dummy(1) + $dummy_w / 2.0}]
+rect nwell $nwell_x1 [expr {$y_ntap - 0.6}] $nwell_x2 [expr {$band_top - 0.06}]
+tap ns [expr {$nwell_x1 + 0.5}] [expr {$nwell_x2 - 0.5}] $y_ntap
+hline metal1 [expr {$nwell_x2 - 0.5}] [expr {$x_cap - 1.0}] $y_ntap 0.4
+text VDD metal1 [expr {$nwell_x2 + 1.0}] $y_ntap
+
+# summing-node sources, two rows, drains shared by two fingers
+place $src_cell $x_src $y_band
+place $src_dummy $x_dummy(0) $y_band
+place $src_dummy $x_dummy(1) $y_band
+set nodes {IA IAN IB IBN}
+set parity [expr {$source(ng) % 2 ? 0 : 1}]
+set need {}
+foreach node $nodes { lappend need $source(ng) }
+
+# ends of each row go to one node each, the rest in mirrored order rotated by row
+set order {0 1 2 3 3 2 1 0}
+set slot 0
+for {set r 0} {$r < 2} {incr r} {
+    set yb [row_bottom $y_band $fw_src $r]
+    set y_vdd [expr {$yb + $fw_src - 0.8}]
+    for {set i 0} {$i < 4} {incr i} { set y_src($r,$i) [expr {$yb + 0.8 + ($fw_src - 2.0) / 4.0 * $i}] }
+    set vdd_x1 [column $x_dummy(0) $source(l) 2 0]
+    set vdd_x2 [column $x_dummy(1) $source(l) 2 2]
+    hline metal2 $vdd_x1 $vdd_x2 $y_vdd 0.3
+    foreach side {0 1} { for {set c 0} {$c <= 2} {incr c} { stack [column $x_dummy($side) $source(l) 2 $c] $y_vdd 1 2 } }
+    for {set c 0} {$c <= $nf_src} {incr c} {
+        set xc [column $x_src $source(l) $nf_src $c]
+        if {$c % 2 != $parity} {
+            stack $xc $y_vdd 1 2
+            continue
+        }
+        set fingers [expr {($c == 0 || $c == $nf_src) ? 1 : 2}]
+        if {$fingers == 1} {
+            set node [expr {2 * $r + ($c == 0 ? 0 : 1)}]
+        } else {
+            set node [lindex $order [expr {($slot + $r) % 8}]]
+            incr slot
+            for {set tries 0} {[lindex $need $node] < $fingers + ([lindex $need $node] % 2) && $tries < 4} {incr tries} {
+                set node [expr {($node + 1) % 4}]
+            }
+        }
+        lset need $node [expr {[lindex $need $node] - $fingers}]
+        stack $xc $y_src($r,$node) 1 3
+        lappend src_drains($r,$node) $xc
+    }
+}
+foreach node $nodes { if {[lindex $need [lsearch $nodes $node]] != 0} { error "source $node left with [lindex $need [lsearch $nodes $node]] fingers" } }
+
+# risers from the pair row into both source rows
+set mid $source(ng)
+foreach node $nodes offset {-4 -2 2 4} {
+    set x_top [column $x_src $source(l) $nf_src [expr {$mid + $offset}]]
+    set y_low [expr {[lsearch $nodes $node] % 2 ? $y_line(1) : $y_line(0)}]
+    vline metal4 $x_riser($node) $y_low $y_jog 0.3
+    hline metal4 $x_riser($node) $x_top $y_jog 0.3
+    vline metal4 $x_top $y_jog $y_src(1,[lsearch $nodes $node]) 0.3
+    for {set r 0} {$r < 2} {incr r} {
+        set i [lsearch $nodes $node]
+        set xs [lsort -real [concat $src_drains($r,$i) $x_top]]
+        hline metal3 [lindex $xs 0] [lindex $xs end] $y_src($r,$i)
+        stack $x_top $y_src($r,$i) 3 4
+    }
+}
+
+# source dummies, gates and diffusion on VDD
+foreach side {0 1} {
+    set x $x_dummy($side)
+    for {set r 0} {$r <= 2} {incr r} {
+        set yc [expr {$y_band + 0.15 + $r * ($fw_src + 0.44)}]
+        stack $x $yc 1 2 1
+    }
+    vline metal2 $x $y_ntap [expr {$band_top - 0.15}]
+    stack $x $y_ntap 1 2
+}
+
+# bias line for the sources: replica tail drain up to the sources' gates
+set y_psrc [expr {$band_top - 0.15}]
+vline metal3 $x_psrc $y_psrc0 [expr {$y_band + 0.15}]
+stack $x_psrc [expr {$y_band + 0.15}] 1 3 1
+
+# tail line: nbias unit, pmos turn-around and copy interleaved, tail diode in the array
+place $unit_cell $x_unit $y_band
+place $turn_cell $x_turn $y_band
+set unit_l [expr {$unit(l) + 0.38}]
+# a pmos cell with no bottom contact row starts at its nwell, 0.31 below the diffusion
+set turn_bottom [expr {$y_band + 0.31}]
+set y_copy [expr {$turn_bottom + 1.0}]
+set y_turn [expr {$turn_bottom + 2.0}]
+set x_unit_source [expr {$x_unit - $unit_l / 2.0}]
+set x_unit_drain [expr {$x_unit + $unit_l / 2.0}]
+tap ps [expr {$x_unit - 2.0}] [expr {$x_unit + 0.2}] $y_ntap
+vline metal1 $x_unit_source $y_ntap [expr {$turn_bottom + 0.5}]
+vline metal2 $x_unit $y_gate $y_ntap
+stack $x_unit $y_ntap 1 2
+set y_nbias [expr {$y_band + [height $unit_cell] - 0.15}]
+hline metal1 [expr {$x_unit - 0.3}] [expr {$x_unit + 0.3}] $y_nbias 0.21
+text NBIAS metal1 $x_unit $y_nbias
+set turn_x {}
+set copy_x {}
+for {set c 0} {$c <= $nf_turn} {incr c} {
+    set xc [column $x_turn $turn(l) $nf_turn $c]
+    if {$c % 2 == 0} {
+        vline metal1 $xc $y_ntap [expr {$turn_bottom + 0.5}]
+    } elseif {[pattern [expr {($c - 1) / 2}]]} {
+        stack $xc $y_copy 1 2
+        lappend copy_x $xc
+    } else {
+        stack $xc $y_turn 1 2
+        lappend turn_x $xc
+    }
+}
+stack $x_unit_drain $y_turn 1 2
+hline metal2 $x_unit_drain [lindex $turn_x end] $y_turn 0.3
+hline metal2 [lindex $copy_x 0] [lindex $copy_x end] $y_copy 0.3
+set y_turn_gate [expr {$y_band + [height $turn_cell] - 0.15}]
+vline metal2 [lindex $turn_x 0] $y_turn $y_turn_gate
+stack [lindex $turn_x 0] $y_turn_gate 1 2 1
+vline metal2 [lindex $copy_x 0] $y_copy $y_ntail
+hline metal2 [lindex $copy_x 0] $x_ntail $y_ntail 0.3
+
+# replica source finger and its resistor above the band
+set repp_bottom [expr {$band_top - [height $repp_cell]}]
+place $repp_cell $x_repp $repp_bottom
+set repp_l [expr {$repp(l) + 0.38}]
+set x_repp_drain [expr {$x_repp + $repp_l / 2.0}]
+set y_repp_mid [expr {$repp_bottom + 0.31 + $repp(w) / $repp(ng) / 2.0}]
+vline metal1 [expr {$x_repp - $repp_l / 2.0}] $y_ntap [expr {$repp_bottom + 0.5}]
+stack $x_repp_drain $y_repp_mid 1 2
+stack $x_repp $y_psrc 1 3 1
+stack $x_src $y_psrc 1 3 1
+hline metal3 $x_repp [expr {$x_cap - 2.5}] $y_psrc
+
+set y_res [expr {$band_top + 1.6}]
+set res_h [height $res_cell]
+set res_w [width $res_cell]
+place $res_cell $x_src [expr {$y_res - $res_w / 2.0}] 90
+set x_res(0) [expr {$x_src - $res_h / 2.0 + 0.15}]
+set x_res(1) [expr {$x_src + $res_h / 2.0 - 0.15}]
+# Magic writes no EXTBlock over rppd, so it goes in as a mask hint of this cell
+rect_box [expr {$x_src - $res_h / 2.0 - 0.18}] [expr {$y_res - $res_w / 2.0 - 0.18}] [expr {$x_src + $res_h / 2.0 + 0.18}] [expr {$y_res + $res_w / 2.0 + 0.18}]
+units internal
+property MASKHINTS_EXTBLOCK [box values]
+units microns
+
+vline metal2 $x_repp_drain $y_repp_mid $y_res
+hline metal2 $x_repp_drain $x_res(0) $y_res 0.4
+vline metal2 $x_res(1) $y_res $y_psrc
+stack $x_res(1) $y_psrc 2 3
+
+# psrc hold capacitor, bottom plate on VDD through a tab, top plate reached from the left
+place $cap_cell [expr {$x_cap + [width $cap_cell] / 2.0}] [expr {$y_band - 1.2}]
+rect metal5 [expr {$x_cap - 2.5}] [expr {$y_ntap - 0.5}] [expr {$x_cap + 0.1}] [expr {$y_ntap + 0.5}]
+stack [expr {$x_cap - 1.5}] $y_ntap 1 5
+stack [expr {$x_cap - 2.5}] $y_psrc 3 5
+rect metal5 [expr {$x_cap - 3.0}] [expr {$y_psrc - 0.5}] [expr {$x_cap - 2.0}] [expr {$y_psrc + 0.5}]
+rect metal6 [expr {$x_cap - 3.7}] [expr {$y_psrc - 1.2}] [expr {$x_cap + 2.0}] [expr {$y_psrc + 1.2}]
+rect via5 [expr {$x_cap - 2.95}] [expr {$y_psrc - 0.45}] [expr {$x_cap - 2.05}] [expr {$y_psrc + 0.45}]
+
+select top cell
+puts "fold_core [box values]"
+gds write $out/fold_core.gds
+quit -noprompt

@@ -65,3 +65,19 @@ Symptom: 46 MHz at ss_cold, with SNDR 32.6 dB there.
 Cause: each summing node carried about 0.55 pF (summing-node source 165 fF, 13 pair drains 143 fF, 67 one-micron cascode fingers 226 fF, wire 40 fF) against 1/gm of cascodes that carried 15 uA.
 
 Fix (partial): the interpolator cascodes were shortened from 1 to 0.5 um and the summing-node sources raised from nine to ten units, so the cascodes carry about 25 uA. The bandwidth rose to 75 MHz at ss_cold and SNDR to 33.7 dB. The chain is still short of 160 MHz, because the VIN node, the preamplifier output, the summing nodes and the comparator inputs all sit between 150 and 300 MHz.
+
+## Fold parity taken from one comparator
+
+Symptom: under mismatch, runs of up to 11 codes moved by a whole fold (static bench, 20 samples at tt, first converter).
+
+Cause: the encoder took the fold parity from fine comparator 0 alone, so one offset in that comparator's path flipped the parity and the coarse correction then chose the wrong fold.
+
+Fix: the encoder decodes the fine code as a whole. It takes the nearest of the 16 states of the circular code (the fewest comparators in disagreement), and where the two states on either side of one state tie as nearest, that state. The tie rule matters: a first version that took the lower of two tied states still lost 2 LSB when one comparator crossed after its neighbour, because that leaves two states one LSB either side of the truth at equal distance. benches/static.py keeps a copy of these rules, and a test runs all 2^17 comparator words through rtl/encoder.sv in Icarus against it.
+
+## Slow clocked offset run
+
+Symptom: the static bench took 5 minutes of one thread at tt once it measured the comparators' clocked offsets, against 1 minute before.
+
+Cause: the 1.33 us clocked run was asked for a 0.5 ns print step, which ngspice also takes as the largest time step, and the XSPICE bridges of the encoder inputs lower trtol to 1.
+
+Fix: a 1 ns print step, `.option xtrtol=7` and trapezoidal integration in the static deck, as in the converter's own transients.
