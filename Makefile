@@ -6,7 +6,7 @@ PYTHON ?= python3
 BLOCKS ?=
 CORES ?= 8
 
-.PHONY: all build deps typ corners mc sndr budget test clean core core-layout
+.PHONY: all build deps typ corners mc sndr budget crossed test clean core core-layout
 
 all: build
 
@@ -37,6 +37,9 @@ sndr: build deps core-layout
 
 budget: build deps core-layout
 	$(PYTHON) benches/budget.py --samples 10 --cores $(CORES) $(BLOCKS)
+
+crossed: build deps core-layout
+	signoff sim benches/crossed.toml scale startup stability bandwidth static --out build/crossed
 
 test: build deps core-layout
 	$(PYTHON) -m pytest -q tests

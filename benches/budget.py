@@ -91,14 +91,17 @@ def main():
     if strays:
         sys.exit(f"budget: the groups name {', '.join(strays)}, which is not a listed cell")
 
+    # every copy first, so that all blocks see the same netlists
+    for block in blocks:
+        copies = ROOT / "build" / "budget" / block / "cells"
+        copies.mkdir(parents=True, exist_ok=True)
+        for cell in cells:
+            (copies / f"{cell}.sp").write_text(quiet_copy(cell, GROUPS.get(block, [block])))
+
     rows = []
     for block in blocks:
         folder = ROOT / "build" / "budget" / block
         copies = folder / "cells"
-        copies.mkdir(parents=True, exist_ok=True)
-        keep = GROUPS.get(block, [block])
-        for cell in cells:
-            (copies / f"{cell}.sp").write_text(quiet_copy(cell, keep))
         # the schematics, because the mismatch switches live in the copied netlists, not in an extraction
         command = ["signoff", "sim", CONFIG, "static", "--schematic", "--corner", options.corner,
                    "--samples", str(options.samples),

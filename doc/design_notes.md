@@ -81,3 +81,67 @@ Symptom: the static bench took 5 minutes of one thread at tt once it measured th
 Cause: the 1.33 us clocked run was asked for a 0.5 ns print step, which ngspice also takes as the largest time step, and the XSPICE bridges of the encoder inputs lower trtol to 1.
 
 Fix: a 1 ns print step, `.option xtrtol=7` and trapezoidal integration in the static deck, as in the converter's own transients.
+
+## Timestep too small in the clocked offset run
+
+Symptom: one of eight mismatch samples of the static bench stopped at 701 ns of its clocked run with 'timestep too small' (tt, sample 5).
+
+Cause: trapezoidal integration together with the offset injection, whose current had a sharp corner at zero drive (max of zero and the drive), which the staircase crosses for the comparators that balance near mid scale.
+
+Fix: the injection's corner is rounded (each side carries half of the drive plus half of the root of its square and 0.01 uA squared, so the two sides still differ by exactly the drive), and the clocked run keeps the gear integration of the project's settings.
+
+## Bandwidth read on a virtual ground
+
+Symptom: with the transimpedance comparator in place, the bandwidth bench gave 150 MHz at tt, 40 MHz more than the stage poles allowed.
+
+Cause: the bench read the voltage across the comparator inputs. With a diode input that voltage follows the current, but a transimpedance input is a virtual ground whose impedance rises with frequency, so its voltage falls later than the current does.
+
+Fix: the bench reads the transimpedance outputs (outp and outn of fine comparators 0 and 1), which the latch decides on. The same run gives 108 MHz at tt.
+
+## Latch offset of the first StrongARM
+
+Symptom: the clocked part of the comparator offset was 192 nA sigma (block deck, 30 samples at tt).
+
+Cause: the PMOS input pair runs strongly on, so little difference has built up before the minimum-size cross-coupled devices regenerate, and their mismatch decides.
+
+Fix: input pair of 4 um2 and cross-coupled devices of 1 to 2 um2, which gave 122 nA for the whole comparator with 88 nA from the latch.
+
+## Comparator input too low on fast devices
+
+Symptom: the comparator input node sat at 0.24 V at ff_hot, below the 0.28 V that keeps the interpolator's cascodes saturated.
+
+Cause: the transimpedance gain device runs in weak inversion, and its VT is low when hot.
+
+Fix: the two stages share a tail resistor, which lifts both inputs by about 0.1 V and is a virtual ground for the difference. At 8 to 10 uA with ff devices and wcs resistors this left the gain device 0.05 V of Vds and the stage bandwidth fell to 47 MHz, so the feedback resistor was cut to 42 kohm and a 5 uA sink takes the crossing's DC at the input.
+
+## Summing-node sources short at ss_cold
+
+Symptom: with a plain diode replica, the held remainder was 10.9 uA at ss_cold against 20 uA at tt.
+
+Cause: the replica source had 0.67 V across it against 0.28 V on the summing-node sources.
+
+Fix: an rppd in the replica's drain lifts it to the summing-node level, so both see the same Vsd. The remainder then follows the tail current (13 uA at ss_cold, 24 at tt, 41 at ff_hot).
+
+## Folding tails across corners
+
+Symptom: tails of 18.6, 27 and 38.8 uA at ss_cold, tt and ff_hot, and the pair's own tanh scale 42% larger at ff_hot.
+
+Cause: the tails were mirrored from PBIAS, and the pairs ran in strong inversion.
+
+Fix: the tails hang on their own long diode fed from one NBIAS unit, and the pairs run near weak inversion (24u/0.5u), whose scale follows the preamplifier gain over corners.
+
+## Summing-node level follows the supply
+
+Symptom: the summing nodes rise 50 to 60 mV from 1.08 to 1.32 V.
+
+Cause: the beta-multiplier core's current moves about 10% over that range, and the level is a resistor drop fed from it.
+
+Fix: not made yet. A supply-insensitive core, or a level referred to VDD, is needed.
+
+## Drawn core
+
+Symptom: a string of failures while the fold_core script was brought up. The kit's cap_cmim generator drew 30 um where 36 um was asked; LVS reported the rppd without its EXTBlock layer; the resistor landed 0.5 um off with its end open; KLayout reported metal4 width and spacing at the summing-line risers; IA and IAN coupled by 17.9 fF.
+
+Cause: the generator's default wmax and lmax of 30 um; Magic writes no EXTBlock shapes for rppd; a Tcl integer division (1/2 is 0); 0.2 um risers 0.2 um apart; summing lines 0.5 um apart.
+
+Fix: wmax and lmax passed to the generator; an EXTBlock mask hint drawn over the resistor with Magic's own commands; every division in floating point; risers 0.3 um wide and 0.7 um apart; summing lines 3.3 um apart, which cut the IA to IAN coupling to 5 fF.
