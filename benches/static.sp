@@ -24,11 +24,12 @@ ain [c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dc0 dc1 dc2 dc3 dc4 dc5 
 * Only current is added, never drawn, so an input that carries a few uA is not starved. The two sides
 * differ by exactly the drive, and the smooth corner at zero drive keeps the time step out of trouble.
 vsweep sweep 0 0
-vstair stair 0 dc 0 pwl(0 -1.2 105n -1.2 106n -1.1 155n -1.1 156n -1.0 205n -1.0 206n -0.9 255n -0.9 256n -0.8
-+ 305n -0.8 306n -0.7 355n -0.7 356n -0.6 405n -0.6 406n -0.5 455n -0.5 456n -0.4 505n -0.4 506n -0.3
-+ 555n -0.3 556n -0.2 605n -0.2 606n -0.1 655n -0.1 656n 0 705n 0 706n 0.1 755n 0.1 756n 0.2 805n 0.2 806n 0.3
-+ 855n 0.3 856n 0.4 905n 0.4 906n 0.5 955n 0.5 956n 0.6 1005n 0.6 1006n 0.7 1055n 0.7 1056n 0.8 1105n 0.8 1106n 0.9
-+ 1155n 0.9 1156n 1.0 1205n 1.0 1206n 1.1 1255n 1.1 1256n 1.2)
+vstair stair 0 dc 0 pwl(0 -1.15 105n -1.15 106n -1.05 155n -1.05 156n -0.95 205n -0.95 206n -0.85 255n -0.85
++ 256n -0.75 305n -0.75 306n -0.65 355n -0.65 356n -0.55 405n -0.55 406n -0.45 455n -0.45
++ 456n -0.35 505n -0.35 506n -0.25 555n -0.25 556n -0.15 605n -0.15 606n -0.05 655n -0.05
++ 656n 0.05 705n 0.05 706n 0.15 755n 0.15 756n 0.25 805n 0.25 806n 0.35 855n 0.35
++ 856n 0.45 905n 0.45 906n 0.55 955n 0.55 956n 0.65 1005n 0.65 1006n 0.75 1055n 0.75
++ 1056n 0.85 1105n 0.85 1106n 0.95 1155n 0.95 1156n 1.05 1205n 1.05 1206n 1.15)
 .subckt inject inp inn sweep stair
 voffset offset 0 0
 bp 0 inp i = 0.5e-6 * (v(sweep) + v(stair) + v(offset) + sqrt((v(sweep) + v(stair) + v(offset))^2 + 0.01))
@@ -121,7 +122,9 @@ alter @v.xinjunder.voffset[dc] = balunder
 alter @v.xinjover.voffset[dc] = balover
 
 * clocked decisions on a staircase of 0.1 uA a cycle about each balance
-tran 1n 1.33u
+* The steps sit half a step off the balance, so no decision is asked of a latch with exactly
+* nothing at its inputs, which leaves it metastable and stops the run.
+tran 1n 1.28u
 let fine0 = v(xdut.xfine0.outp) - v(xdut.xfine0.outn)
 let fine1 = v(xdut.xfine1.outp) - v(xdut.xfine1.outn)
 let fine2 = v(xdut.xfine2.outp) - v(xdut.xfine2.outn)

@@ -9,7 +9,7 @@ Only kit devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) are used in the bl
 ```
 REFT (100 ohm) --> ladder, 26 taps 0.54 to 1.04 V, 20 mV apart, 1 pF a tap
                      |
-VIN (200 ohm) ----> preamp x26 (gain about 4)
+VIN (200 ohm) ----> preamp x26 (gain about 3.6), outputs joined by the averaging network
                      |-- folder A, 13 pairs on 0.56 .. 1.04 V --+
                      |-- folder B, 13 pairs on 0.54 .. 1.02 V --+--> summing nodes IA IAN IB IBN
                      |-- coarse pair x7 on 0.68 .. 0.92 V --> comparator x7 --> T[7:1]
@@ -23,12 +23,15 @@ clock driver: CLK to the 17 comparators and the encoder
 | Block | File | Function |
 |---|---|---|
 | ladder | cells/ladder.sp | 52 rppd units of 400 ohm from REFT to VSS, taps decoupled to VSS |
-| bias | cells/bias.sp | beta multiplier on one rppd, start-up injector, NBIAS, PBIAS and PCAS lines |
-| preamp | cells/preamp.sp | NMOS pair with rppd loads, 55 uA tail |
-| fold_core | cells/fold_core.sp | both folders' 26 pairs, their tails and the summing-node DC sources |
+| bias | cells/bias.sp | beta multiplier on one rppd, start-up injector, NBIAS, PBIAS and the PCAS level |
+| preamp | cells/preamp.sp | NMOS pair, 56 uA tail, rppd loads with a shared drop that bounds the high output |
+| averaging | cells/averaging.sp | rppd between neighbouring preamplifier outputs |
+| fold_core | cells/fold_core.sp, layout/fold_core.tcl | both folders' 26 pairs with 25 uA tails, and the summing-node sources fed from a replica of the folders' DC; drawn, checked and extracted |
 | coarse_pair | cells/coarse_pair.sp | NMOS pair with folded PMOS current outputs |
 | interpolator | cells/interpolator.sp | 32 PMOS cascodes that divide the summing-node currents among the fine comparators |
-| comparator | cells/comparator.sp | differential current subtraction, transmission-gate latch, clock-gated NAND latch |
+| transimpedance | cells/transimpedance.sp | comparator input stage, resistive-feedback transimpedance amplifier |
+| latch | cells/latch.sp | comparator decision, transmission-gate latch and NAND-latch output |
+| comparator | cells/comparator.sp | two transimpedance stages and the latch, not a listed cell |
 | clock_driver | cells/clock_driver.sp | CLK to CLKI and CLKBI |
 | encoder | rtl/encoder.sv | circular fine code, coarse thermometer and range flags to registered binary |
 | top | cells/putfold.sp | the converter, not a listed cell |

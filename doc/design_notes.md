@@ -145,3 +145,11 @@ Symptom: a string of failures while the fold_core script was brought up. The kit
 Cause: the generator's default wmax and lmax of 30 um; Magic writes no EXTBlock shapes for rppd; a Tcl integer division (1/2 is 0); 0.2 um risers 0.2 um apart; summing lines 0.5 um apart.
 
 Fix: wmax and lmax passed to the generator; an EXTBlock mask hint drawn over the resistor with Magic's own commands; every division in floating point; risers 0.3 um wide and 0.7 um apart; summing lines 3.3 um apart, which cut the IA to IAN coupling to 5 fF.
+
+## Metastable latch in the clocked offset run
+
+Symptom: one of ten budget samples (preamplifier mismatch only, tt, sample 2) stopped with 'timestep too small' at 702 ns of the clocked run, 2 ns after the decision edge of the staircase's middle step.
+
+Cause: the middle step put exactly the track balance found by the DC sweep on the comparators, so a latch with almost nothing at its inputs was asked to decide and stayed metastable.
+
+Fix: the steps sit half a step (50 nA) off the balance, 24 steps from -1.15 to 1.15 uA.
