@@ -153,3 +153,17 @@ Symptom: one of ten budget samples (preamplifier mismatch only, tt, sample 2) st
 Cause: the middle step put exactly the track balance found by the DC sweep on the comparators, so a latch with almost nothing at its inputs was asked to decide and stayed metastable.
 
 Fix: the steps sit half a step (50 nA) off the balance, 24 steps from -1.15 to 1.15 uA.
+
+## Offset budget of the redesigned blocks
+
+`make budget` (benches/budget.py, the static bench on the schematics with the kit's mismatch on in one group of cells at a time, 10 samples at tt, the StrongARM latch of the first redesign) gave the table below. The comparator group is transimpedance and latch, preamp is preamp and averaging, other is ladder, bias, coarse_pair and clock_driver. One preamplifier sample stopped in its clocked run (see the metastable latch above). The whole converter with all mismatch on gave INL of 0.45 to 1.34 LSB and an offset sigma of 1.85 mV (mean of the 20 CI samples at tt, `signoff sim signoff/putfold.toml static --corner tt --samples 20`).
+
+| Block with mismatch | Samples | Comparator path, sigma (LSB) | Fold to fold, sigma (LSB) | Rms about the line (LSB) | Worst INL (LSB) | Worst missing codes |
+|---|---|---|---|---|---|---|
+| comparator | 10 of 10 | 0.191 | 0.027 | 0.194 | 0.62 | 0 |
+| preamp | 9 of 10 | 0.067 | 0.087 | 0.110 | 0.32 | 0 |
+| other | 10 of 10 | 0.057 | 0.029 | 0.064 | 0.13 | 0 |
+| fold_core | 10 of 10 | 0.162 | 0.101 | 0.191 | 0.50 | 0 |
+| interpolator | 10 of 10 | 0.364 | 0.098 | 0.379 | 1.20 | 4 |
+
+The interpolator's split is the largest share. Its cascodes divide about 25 uA of held remainder a node with 0.7 um by 0.15 um fingers, whose current error is that DC times their VT spread over n UT, and the signal at a comparator input is only 0.65 to 1 uA per LSB, because a full-weight crossing takes 17 of the 67 fingers on a node.
