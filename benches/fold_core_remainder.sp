@@ -3,8 +3,8 @@ putfold fold_core held remainder and summing-node capacitance, inputs balanced
 * bias is simulated from its schematic and is not drawn with the core
 .include $ROOT/cells/bias.sp
 
-* the preamplifier outputs rest near vdd - 0.26 V: 80 mV on the common load and 180 mV on each side
-.param vcm={vdd-0.26}
+* the preamplifier outputs rest near vdd - 0.24 V: 0.11 V on the common load and 0.13 V on each side
+.param vcm={vdd-0.24}
 
 vdd vdd 0 {vdd}
 xbias vdd 0 nbias pbias pcas bias
@@ -14,11 +14,12 @@ xdut cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm 
 + cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm
 + ia ian ib ibn nbias vdd 0 fold_core
 
-* summing nodes held where the interpolator's cascodes keep them
-via ia 0 dc 0.80 ac 0
-vian ian 0 dc 0.80 ac 0
-vib ib 0 dc 0.80 ac 0
-vibn ibn 0 dc 0.80 ac 0
+* summing nodes held where the interpolator's cascodes keep them, at the bias's level
+elevel level 0 xbias.sumlevel 0 1
+via ia level dc 0 ac 0
+vian ian level dc 0 ac 0
+vib ib level dc 0 ac 0
+vibn ibn level dc 0 ac 0
 
 .control
 op

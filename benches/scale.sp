@@ -68,11 +68,12 @@ xavg op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9
 xidle tap13 tap13 idlep idlen nbias vdd 0 preamp
 xfold idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen op13 on13 idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen ia ian ib ibn nbias vdd 0 fold_core
 
-* summing nodes held at their working level
-vsuma ia 0 0.80
-vsuman ian 0 0.80
-vsumb ib 0 0.80
-vsumbn ibn 0 0.80
+* summing nodes held at the level that the bias sets for the interpolator's cascodes
+elevel level 0 xbias.sumlevel 0 1
+vsuma ia level 0
+vsuman ian level 0
+vsumb ib level 0
+vsumbn ibn level 0
 
 .control
 dc vin 0.60 1.00 0.25m

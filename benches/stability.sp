@@ -16,7 +16,7 @@ xstagep injp outn srcp tail nbias vdd 0 transimpedance
 xstagen injn outp srcn tail nbias vdd 0 transimpedance
 xgatep srcp 0 cap_cmim w=2.5u l=2.5u
 xgaten srcn 0 cap_cmim w=2.5u l=2.5u
-xlatch outp outn vdd q qb vdd 0 latch
+xlatch outp outn 0 vdd q qb vdd 0 latch
 
 * loop breaks, closed at dc by the inductors
 lbreakp srcp injp 1

@@ -3,8 +3,9 @@ bias start-up from a 1 us and a 100 us supply ramp
 .include ../cells/bias.sp
 
 * fast ramp copy
-* loads: 26 preamplifier tails and the tail line's unit on nbias, with the coarse pairs'
-* four stacked units; the coarse pairs' sources on pbias; every cascode finger on pcas
+* loads: 26 preamplifier tails and the tail line's unit on nbias, with the four stacked units of
+* every coarse pair and every preamplifier's bleed and the two of the level; the coarse pairs'
+* sources on pbias; every cascode finger on pcas
 vfast vfast 0 pwl(0 0 1u {vdd})
 xfast vfast 0 nbf pbf pcf bias
 
@@ -12,13 +13,14 @@ vsensef vfast unitf 0
 xunitf unitf nbf 0 0 sg13_lv_nmos w=8u l=2u
 xpref vfast nbf 0 0 sg13_lv_nmos w=40u l=2u ng=5 m=26
 xfoldf vfast nbf 0 0 sg13_lv_nmos w=8u l=2u
-xcoarsef vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m=44
+xcoarsef vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m=150
 xwiref nbf 0 cap_cmim w=36u l=36u
 
 xsrcf sumf pbf vfast vfast sg13_lv_pmos w=16u l=2u ng=2 m=22
 xwirepf pbf 0 cap_cmim w=36u l=36u
 
-xcasf 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.15u ng=10 m=49
+xcasf 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.4u ng=10 m=27
+xcascoarsef 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.15u ng=10 m=22
 xwirecf pcf 0 cap_cmim w=18u l=18u
 
 * slow ramp copy
@@ -29,13 +31,14 @@ vsenses vslow units 0
 xunits units nbs 0 0 sg13_lv_nmos w=8u l=2u
 xpres vslow nbs 0 0 sg13_lv_nmos w=40u l=2u ng=5 m=26
 xfolds vslow nbs 0 0 sg13_lv_nmos w=8u l=2u
-xcoarses vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m=44
+xcoarses vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m=150
 xwires nbs 0 cap_cmim w=36u l=36u
 
 xsrcs sums pbs vslow vslow sg13_lv_pmos w=16u l=2u ng=2 m=22
 xwireps pbs 0 cap_cmim w=36u l=36u
 
-xcass 0 pcs sums vslow sg13_lv_pmos w=7u l=0.15u ng=10 m=49
+xcass 0 pcs sums vslow sg13_lv_pmos w=7u l=0.4u ng=10 m=27
+xcascoarses 0 pcs sums vslow sg13_lv_pmos w=7u l=0.15u ng=10 m=22
 xwirecs pcs 0 cap_cmim w=18u l=18u
 
 .control

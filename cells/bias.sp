@@ -22,13 +22,14 @@ xn4 PBIAS core VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ two core copies, 13 uA wit
 xp4 PBIAS PBIAS VDD VDD sg13_lv_pmos w=40u l=2u ng=5 $ five 8u fingers, 1.25 units of the 32u/2u source
 
 * pcas line
-* sumlevel is set near 0.8 V by a resistor drop, which rises with temperature and fast devices,
-* on an nmos diode, which falls with both. pcas sits one cascode vsg below it.
-xp5 sumlevel gate VDD VDD sg13_lv_pmos w=16u l=2u ng=2 $ two core copies, 10 uA
-xrpcas sumlevel sumdiode VSS rppd w=1u l=360u $ about 94 kohm, the rppd of xr1 so the drop follows the core current
-xnpcas sumdiode sumdiode VSS VSS sg13_lv_nmos w=8u l=8u $ long, for about 0.35 V at 5 uA
-xp6 sumlevel PCAS PCAS VDD sg13_lv_pmos w=9.1u l=0.15u ng=13 $ 13 interpolator fingers at 5 uA, the cascodes' current density
-xn5 PCAS core VSS VSS sg13_lv_nmos w=8u l=2u $ one core copy, about 5 uA
+* The preamplifier outputs, and so the folding pairs' tails, ride on VDD, so the summing nodes
+* must too. sumlevel sits one resistor drop below VDD and pcas one cascode vsg below that. The
+* drop is fed from NBIAS, as the preamplifier tails are, so it grows with the preamplifiers'
+* common drop and with the summing-node sources' vdsat at fast and hot corners.
+xrpcas VDD sumlevel VSS rppd w=1u l=190u $ about 49 kohm, 0.26 V at tt, the summing-node sources' vdsat plus 40 mV
+xp6 sumlevel PCAS PCAS VDD sg13_lv_pmos w=9.1u l=0.4u ng=13 $ 13 interpolator fingers at 5 uA, the cascodes' current density
+xn6 PCAS NBIAS levelsink VSS sg13_lv_nmos w=8u l=2u $ two bias units in series, about 5 uA
+xn5 levelsink NBIAS VSS VSS sg13_lv_nmos w=8u l=2u $ as xn6
 xcpcas PCAS VSS cap_cmim w=26u l=26u $ 1 pf, holds pcas against the summing-node swing
 
 * start-up

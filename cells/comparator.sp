@@ -6,6 +6,5 @@ xstagep INP outn INP tail NBIAS VDD VSS transimpedance
 xstagen INN outp INN tail NBIAS VDD VSS transimpedance
 
 * decision
-* CLK is left open because the latch runs from CLKB alone.
-xlatch outp outn CLKB Q QB VDD VSS latch
+xlatch outp outn CLK CLKB Q QB VDD VSS latch
 .ends comparator

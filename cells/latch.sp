@@ -1,27 +1,37 @@
-.subckt latch INP INN CLKB Q QB VDD VSS
+.subckt latch INP INN CLK CLKB Q QB VDD VSS
 
-* strongarm, pmos inputs, reset while CLKB is high
-xtail tail CLKB VDD VDD sg13_lv_pmos w=4u l=0.5u  $ with xin1 and xin2, decides in under 4 ns at ss_cold for 0.07 uA at the comparator input
-xin1 x1 INN tail VDD sg13_lv_pmos w=8u l=0.5u  $ 4 um2 for 1.1 mV of vt sigma, short for speed, the gates sit near 0.3 V
-xin2 x2 INP tail VDD sg13_lv_pmos w=8u l=0.5u  $ matched to xin1
-xcp1 set reset x1 VDD sg13_lv_pmos w=4u l=0.5u  $ 2 um2, its mismatch counts before the inputs have built a lead
-xcp2 reset set x2 VDD sg13_lv_pmos w=4u l=0.5u  $ matched to xcp1
-xcn1 set reset VSS VSS sg13_lv_nmos w=2u l=0.5u  $ 1 um2, sized up from minimum for the same reason
-xcn2 reset set VSS VSS sg13_lv_nmos w=2u l=0.5u  $ matched to xcn1
-xrs1 set CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum reset switch
-xrs2 reset CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xrs1
-* The inner nodes are reset too, so that no charge from the last decision is left for the next.
-xrx1 x1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xrs1
-xrx2 x2 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xrs1
+* input gates, closed while CLK is low
+xtnp a CLKB INP VSS sg13_lv_nmos w=0.5u l=0.5u  $ the long channel's lower vt passes the 0.3 to 0.5 V track level at ss and 1.08 V
+xtpp a CLK INP VDD sg13_lv_pmos w=0.3u l=0.13u  $ minimum, mostly cancels the overlap charge of xtnp
+xtnn b CLKB INN VSS sg13_lv_nmos w=0.5u l=0.5u  $ as xtnp
+xtpn b CLK INN VDD sg13_lv_pmos w=0.3u l=0.13u  $ as xtpp
 
-* output latch, nor pair
-* Set and reset are held low while CLK is low, so Q and QB hold through the track phase.
-xnq1 Q reset VSS VSS sg13_lv_nmos w=1u l=0.13u  $ drives 5 fF bridge plus 20 fF wire
-xnq2 Q QB VSS VSS sg13_lv_nmos w=1u l=0.13u  $ as xnq1
-xpq1 q1 reset VDD VDD sg13_lv_pmos w=2u l=0.13u  $ twice the nmos, two in series
-xpq2 Q QB q1 VDD sg13_lv_pmos w=2u l=0.13u  $ as xpq1
-xnb1 QB set VSS VSS sg13_lv_nmos w=1u l=0.13u  $ as xnq1
-xnb2 QB Q VSS VSS sg13_lv_nmos w=1u l=0.13u  $ as xnq1
-xpb1 b1 set VDD VDD sg13_lv_pmos w=2u l=0.13u  $ as xpq1
-xpb2 QB Q b1 VDD sg13_lv_pmos w=2u l=0.13u  $ as xpq1
+* regenerative loop, supplied while CLK is high
+* The loop starts from the track level, where the pmos pair is near its threshold and sets the offset.
+xhead h CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u  $ a switch, not a current limit
+xpa a b h VDD sg13_lv_pmos w=8u l=0.5u  $ 4 um2 and wide for weak inversion at the trip point, 0.08 uA of offset at the input
+xpb b a h VDD sg13_lv_pmos w=8u l=0.5u  $ matched to xpa
+xna a b f VSS sg13_lv_nmos w=1.5u l=1.5u  $ weak beside the pmos pair so its mismatch counts little, 2.25 um2 for the rest
+xnb b a f VSS sg13_lv_nmos w=1.5u l=1.5u  $ matched to xna
+xfoot f CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ keeps the nmos pair from loading the input stages in track
+
+* set and reset, each a nand of CLK and its latch node
+* The pull-down returns to CLKB in place of a series clock device. A series node would keep
+* charge from the last decision and couple it into the latch node at the next edge.
+xsn setb a CLKB VSS sg13_lv_nmos w=0.3u l=3u  $ weak, so the threshold sits above the loop's trip point
+xsp1 setb a VDD VDD sg13_lv_pmos w=1u l=0.13u  $ holds setb high on the losing side
+xsp2 setb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u  $ holds setb high in track
+xrn resetb b CLKB VSS sg13_lv_nmos w=0.3u l=3u  $ as xsn
+xrp1 resetb b VDD VDD sg13_lv_pmos w=1u l=0.13u  $ as xsp1
+xrp2 resetb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u  $ as xsp2
+
+* output latch, nand pair
+xqn1 Q setb q1 VSS sg13_lv_nmos w=1u l=0.13u  $ drives 5 fF bridge plus 20 fF wire
+xqn2 q1 QB VSS VSS sg13_lv_nmos w=1u l=0.13u  $ as xqn1
+xqp1 Q setb VDD VDD sg13_lv_pmos w=1u l=0.13u  $ sets Q, alone in its path
+xqp2 Q QB VDD VDD sg13_lv_pmos w=1u l=0.13u  $ as xqp1
+xbn1 QB resetb b1 VSS sg13_lv_nmos w=1u l=0.13u  $ as xqn1
+xbn2 b1 Q VSS VSS sg13_lv_nmos w=1u l=0.13u  $ as xqn1
+xbp1 QB resetb VDD VDD sg13_lv_pmos w=1u l=0.13u  $ as xqp1
+xbp2 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u  $ as xqp1
 .ends latch
