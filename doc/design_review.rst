@@ -103,3 +103,43 @@ Second review
      - serious
      - Each range comparator is driven equally from two neighbouring preamplifiers (0.62 and 0.64 V, 0.96 and 0.98 V), so it trips at 0.63 or 0.97 V, and the encoder clamps corrected folds of -1 and 8 to codes 0 and 63.
      - ``static`` at every corner reads both thresholds, rows range_under and range_over (-2.0 and 66.0 LSB at tt).
+
+Review of the revised budgets
+-----------------------------
+
+After the first circuit the budgets were rewritten from its measurements and reviewed once more. The runs below were made on the redesigned converter (schematic cells, fold_core drawn and extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - T1
+     - The comparator's offset target sat below its own floor once the two inputs and the latch are counted.
+     - serious
+     - Transimpedance input stages whose offset is the gain device's VT spread over the transimpedance, and a latch counted in the share. The static bench adds every comparator's clocked decision offset to its transitions.
+     - ``make budget`` on the first redesign (StrongARM latch, 10 samples at tt): comparator with its latch 0.19 LSB, against 0.14 targeted. The split of the interpolator, 0.38 LSB, was the largest share (design notes). The transmission-gate latch that replaced the StrongARM was not budgeted on its own; with it and longer split cascodes the converter's offset sigma fell from 1.85 to 1.49 mV (``static``, 20 samples at tt).
+   * - T2
+     - The summing nodes could not reach 450 MHz with the comparators' DC held.
+     - serious
+     - Summing-node sources fed from a replica, pairs at 24 um, stage poles reported by the bandwidth bench from each node's own admittance.
+     - ``bandwidth`` at ss_cold: VIN node POLE_VIN, preamplifier output POLE_PRE, summing node POLE_SUM with CAP_SUM of its own, comparator input POLE_CMP, whole chain BW_SS. The summing node is the lowest pole, and 160 MHz is not met (signoff/pending).
+   * - T3
+     - A preamplifier output at 450 MHz needs about twice the preamplifier current.
+     - serious
+     - Preamplifier gain near 3.8 with a shared load drop and bleed sources, poles re-allocated.
+     - ``power`` at tt: POWER mW, beside the pole table of T2.
+   * - T4
+     - A saturated preamplifier drives its folding pair's on device into triode with fast devices at 1.08 V and 70 C.
+     - serious
+     - The summing nodes are referred to VDD, and a shared load drop bounds the preamplifier's high output.
+     - Operating point of every pair at ff devices, 1.08 V, 70 C (design-time deck on the converter): the on device of a saturated pair keeps 0.125 V of Vds at worst (0.123 V with wcs resistors), and 0.226 V at a crossing. The bandwidth there was 97 MHz before the split cascodes were lengthened. The top ten codes compress there (see the crossed cases in the design notes).
+   * - T5
+     - A comparator's clocked offset is a current, so it moves its transitions with alternating sign from fold to fold.
+     - serious
+     - The static bench finds each comparator's clocked offset in current and converts it at each crossing with that crossing's signed slope.
+     - tests/test_bench_post.py plants 0.1 uA on fine comparator 3 and checks that its eight transitions move by 0.127 mV up in even folds and down in odd folds, and no other transition moves.
