@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design, and reviewed again later from the specification and the plan alone. Each finding below was a failing case worked by hand; the table gives its severity, what the design does about it, and the run that covers it with what that run showed. All figures come from schematic simulations with estimated wire loads. A bench named beside a figure means its run in the clean-clone `.ci/run` whose table is in the README; the few figures from design-time decks say so.
+The plan was reviewed before design, and reviewed again later from the specification and the plan alone. Each finding below was a failing case worked by hand; the table gives its severity, what the design does about it, and the run that covers it with what that run showed. The figures come from simulations of the schematic cells with estimated wire loads and of fold_core as drawn and extracted. A bench named beside a figure means its run in the clean-clone `.ci/run` whose table is in the README; the few figures from design-time decks or `signoff sim` runs say so.
 
 First review
 ------------
@@ -19,32 +19,32 @@ First review
      - Bare pairs 40 mV apart have a tanh scale of about 71 mV, so a crossing keeps only 1 to 2% of one pair's slope and each neighbour's offset counts 50 to 70 times.
      - serious
      - A preamplifier of gain near 4 ahead of every folding pair.
-     - ``scale`` bench (one preamplifier and folding pair, real bias): 22.4 mV at tt, 20.8 mV at ss_cold, 25.7 mV at ff_hot, row tanh_scale (20 to 28 mV).
+     - ``scale`` bench (one preamplifier and folding pair among the 26 with averaging, real bias): row tanh_scale (20 to 28 mV) at the three corners, see the results table. In the crossed case of ss devices at 1.32 V and 0 C the scale is 19.83 mV (`make crossed`, listed in signoff/pending).
    * - R2
      - Folding pairs near inversion coefficient 0.5 and 11 pairs a folder lose the top crossings at ff_hot.
      - serious
-     - 13 pairs a folder with two guard pairs beyond each end, folding pairs at W/L of 40 and 5 uA a side, preamplifier load drop of 0.21 V.
+     - 13 pairs a folder with two guard pairs beyond each end, folding pairs of 24 um by 0.5 um near weak inversion at 12.5 uA a side, whose own scale follows the preamplifier gain over corners.
      - ``scale`` as for R1, and ``static`` at ff_hot (no missing code, see the results table).
    * - R3
      - An even number of pairs never lets the differential current cross zero.
      - serious
      - 13 pairs in each folder.
-     - ``static`` at tt: all 63 transitions found, DNL 0.015 LSB.
+     - ``static`` at tt: all 63 transitions found, see the results table.
    * - R4
      - The offset budget summed device sigmas without the slope lost at a crossing or the DC terms, so 20 seeds pass INL of 1 LSB only 12 to 33% of the time.
      - serious
      - Budget each transition with every DC term, aim at 1.1 mV.
-     - ``static`` with 20 seeds at tt: not met, INL from 1.3 to 9.6 LSB. The comparator offset dominates. Listed in signoff/pending.
+     - ``static`` with 20 seeds at tt, clocked comparator offsets included: INL from 0.45 to 1.08 LSB, two samples above 1 LSB, offset sigma 1.49 mV. The interpolator's split dominates (`make budget`, design notes). Listed in signoff/pending.
    * - R5
      - Diode mirrors that copy a folder's DC current either cost offset or put a 5 MHz pole on the summing node.
      - serious
      - Matched PMOS sources out of the signal path supply most of the DC, split PMOS cascodes hold each summing node and divide the rest.
-     - ``bandwidth`` at every corner, read at a fine comparator input: 73.8 MHz at ff_hot, 75.5 MHz at ss_cold, against 160 MHz. The same design-time AC run as for R6 shows the summing nodes, the preamplifier outputs, the VIN node and the comparator inputs each costing 1 to 2 dB at 100 MHz. Listed in signoff/pending.
+     - ``bandwidth`` at every corner, read at a fine comparator's transimpedance outputs, with each stage's own pole: not met against 160 MHz, the summing node is the lowest pole (see the results table and T2). Listed in signoff/pending.
    * - R6
      - A 36 uA preamplifier tail with the folding pair's gate load puts the preamplifier pole at 135 to 235 MHz at ss_cold.
      - serious
-     - 55 uA tails (the power budget allows it) and 1 pF decoupling on each ladder tap, which the first bandwidth run showed to be needed because the preamplifiers' tails pull the taps along with VIN.
-     - An AC run of the top at tt with probes at each stage (a design-time deck, not a bench): the preamplifier's own pole sits near 250 MHz. The ``bandwidth`` row for the whole chain is not met, see R5.
+     - 56 uA tails (the power budget allows it) and 1 pF decoupling on each ladder tap, which the first bandwidth run showed to be needed because the preamplifiers' tails pull the taps along with VIN.
+     - ``bandwidth`` prints the preamplifier output's own pole, 275 MHz at ss_cold (`signoff sim`, see T2). The row for the whole chain is not met, see R5.
    * - R7
      - Linear weights of 3:1 leave 0.19 LSB at every quarter point, and the stated interpolation ring crosses in the wrong order.
      - minor
@@ -91,13 +91,13 @@ Second review
    * - S2
      - The preamplifier area needed for offset puts several picofarads on VIN, a pole below the required bandwidth.
      - serious
-     - Not built. The preamplifier devices are 40 um2, not 85, and the design-time AC run puts the VIN node pole near 280 MHz at tt. Resistive averaging between preamplifier outputs is listed in signoff/pending.
-     - ``bandwidth`` covers the VIN pole with the rest of the chain.
+     - Resistive averaging (cells/averaging.sp, 2.6 kohm rppd between neighbouring outputs on both sides) halved the preamplifier's offset share, so the input devices stay at 32 um2. The ends are left open, because the guard preamplifiers beyond each end are saturated alike whenever a crossing is in range.
+     - ``bandwidth`` prints the VIN node's own pole (290 MHz at tt, 313 MHz at ss_cold in `signoff sim` runs); ``make budget`` gives the preamplifier with averaging 0.11 LSB (design notes).
    * - S3
      - The static bench reads the comparators in track and leaves out the offset added at the latching edge.
      - serious
-     - Not built. Listed in signoff/pending.
-     - None yet.
+     - The static bench finds every comparator's clocked decision offset in a clocked run on the same instances, in current, and moves each track output by it before the transitions are taken.
+     - ``static`` prints clocked_shift_lsb, the largest transition shift it causes; tests/test_bench_post.py holds its known-answer tests (see T5).
    * - S4
      - Range comparators on the 0.62 and 0.98 V taps sit exactly where the coarse correction changes direction, so a 2 mV offset gives code 11 for an input below the full scale.
      - serious

@@ -167,3 +167,27 @@ Fix: the steps sit half a step (50 nA) off the balance, 24 steps from -1.15 to 1
 | interpolator | 10 of 10 | 0.364 | 0.098 | 0.379 | 1.20 | 4 |
 
 The interpolator's split is the largest share. Its cascodes divide about 25 uA of held remainder a node with 0.7 um by 0.15 um fingers, whose current error is that DC times their VT spread over n UT, and the signal at a comparator input is only 0.65 to 1 uA per LSB, because a full-weight crossing takes 17 of the 67 fingers on a node.
+
+## Folding pairs in triode at ff_hot
+
+Symptom: the summing nodes carried 744 fF at ff_hot against 485 fF at tt, and the folding bandwidth there was 92 MHz (bandwidth bench). With fast devices at 1.08 V and 70 C the on device of a saturated pair kept only 0.093 V of Vds (review T4), and crossings above about 0.87 V were lost.
+
+Cause: the summing nodes were held at a fixed level near 0.8 V, while the preamplifier outputs, and so the pairs' gates and tails, ride on VDD. A saturated pair's on device then had its source close to the summing node, and its gate-channel capacitance loaded the node.
+
+Fix: the summing-node level is one resistor drop below VDD (about 0.26 V at tt, fed from two NBIAS units in series), and the preamplifier's shared load drop grew to 0.11 V. Bleed PMOS sources take about a third of each preamplifier side's DC, so the loads drop less at the same gain. T4 now holds at 0.123 V or more in every case, and the ff_hot bandwidth rose to 113 MHz. The held remainder fell to 11 uA at ss_cold, which lowers the summing-node pole there.
+
+## Top codes compressed with fast devices at 1.08 V
+
+Symptom: static at ff devices, 1.08 V, 70 C gave no missing code but DNL 0.76 and INL 2.64 LSB, with the ten top codes 1.3 down to 0.2 LSB wide.
+
+Cause: near the top of the input range the preamplifiers' input devices have about 0.37 V between VDD and their sources, which must hold the shared drop for T4, the load drop for the gain and their own Vds. They run into triode and the low side pulls the tail down.
+
+Fix: not found in three attempts on the loads (shared drop 1.4 to 1.95 kohm, bleed sources, side loads 25 to 29 um). A PMOS-input or clamped preamplifier is the remaining lever; the case is listed in signoff/pending.
+
+## Regulated split cascodes
+
+Symptom: a regulated cascode on each summing node, meant to let the split carry less DC for its offset while raising the node's pole, reached 153 MHz of folding bandwidth at ss_cold in a block deck, but one of the four loops had no gain and another 26 degrees of phase margin.
+
+Cause: a PMOS common-source amplifier with its gate on the node puts the node one VSG below VDD, 0.60 V at ss_cold, and the pairs go into triode. A common-gate sense keeps the level but takes its current from the held remainder, so at the bottom of a node's swing the mirror it feeds turns off, and raising the mirror ratio for gain makes it too slow.
+
+Fix: not kept. The split cascodes were lengthened instead (0.7 by 0.4 um fingers), which cut the converter's offset sigma from 1.85 to 1.49 mV at the cost of the ss_cold bandwidth. An AC-coupled amplifier that leaves the gate lines on PCAS at DC is the next candidate.
