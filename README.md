@@ -79,13 +79,28 @@ Every figure below comes from simulation of the schematic (SPICE netlists with e
 | under-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least -3.5, at most -0.5 | -1.9987 | LSB | ss_cold | -1.9993 | -1.9987 | met on the schematic |
 | over-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least 64.5, at most 67.5 | 66 | LSB | tt | 66 | 66 | met on the schematic |
 
-Longer runs are make targets, and their results are recorded here, misses too.
+Longer runs are make targets or design-time `signoff sim` runs, and their results are recorded here, misses too. Each names the design it ran on.
 
 | Command | Date | Figure | Source |
 |---|---|---|---|
-| `make sndr FIN=9.84375e6 CORNER=tt` | 2026-12-20 | SNDR 27.6 dB at fin = 9.84375 MHz, tt | schematic |
+| `make sndr FIN=9.84375e6 CORNER=tt` | 2026-12-20 | SNDR 27.6 dB at fin = 9.84375 MHz, tt, first circuit | schematic |
+| `signoff sim signoff/putfold.toml sndr --corner tt --at fin=4.84375e6` | 2026-12-20 | SNDR 35.4 dB at fin = 4.84375 MHz, tt; the run converged (gear, default tolerances), on the redesign before its last latch and split-cascode change | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | INL 0.45 to 1.08 LSB, offset sigma 1.49 mV (mean), final design, the CI samples | schematic, core extracted |
+| `make budget` | 2026-12-20 | offset share by block, first redesign: interpolator 0.38 LSB, comparator 0.19, fold_core 0.19, preamplifier with averaging 0.11, the rest 0.06 (table in doc/design_notes.md) | schematic |
+| `make crossed` | 2026-12-20 | final design: tanh scale 19.83 to 27.94 mV (19.83 mV, under 20, with ss devices at 1.32 V and 0 C); static with ff devices at 1.08 V and 70 C: no missing code, DNL 0.72, INL 2.59 LSB, and in the three other cases DNL of at most 0.037 and INL of at most 0.12 LSB; start-up 0.015 to 0.175 us; phase margin 66.4 to 71.0 degrees; folding bandwidth 95.7 to 102.9 MHz | schematic, core extracted |
 
-No binding row applies at that frequency on the transistors. The specification asks 33 dB of the model there, at the slow corner, as a stretch row.
+No binding row applies at 9.84375 MHz on the transistors. The specification asks 33 dB of the model there, at the slow corner, as a stretch row. The crossed cases and their misses are listed in signoff/pending.
+
+## Drawn core
+
+fold_core is drawn by layout/fold_core.tcl (`make core-layout`, Magic with the kit's device generators) and signed off on its own by `make core` (signoff/fold_core.toml: KLayout DRC, netgen LVS, C-only extraction and its row on the held remainder). Each pair is one eight-finger device in ABBA order with a shared tail node, the 26 tails form one row of identical columns under the pairs with the replica and the tail diode in the centre column, the four summing-node sources are one two-row array whose drains are handed out in mirrored order, and every array ends in dummies. The core is 272.6 by 75.3 um (20,542 um2). The converter's benches simulate its extraction in place of the schematic.
+
+![fold_core as drawn](doc/fold_core.png)
+
+| Figure (extracted core, `signoff sim signoff/fold_core.toml fold_core_remainder`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| held remainder, smallest of the four summing nodes | 20.2 uA | 11.7 uA | 35.3 uA |
+| summing-node capacitance of the core | 417 fF | 423 fF | 420 fF |
 
 ## Use
 
@@ -94,8 +109,8 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it runs |
 |---|---|
 | `make typ` | the ramp and the static transitions at the typical corner |
-| `make test` | the measurement tests, then `signoff run signoff/putfold.toml` |
+| `make test` | the measurement tests, then `signoff run` on signoff/fold_core.toml and signoff/putfold.toml |
 
-Other targets: `make corners` (every bench at the three corners), `make mc SEEDS=N` (static transitions over N mismatch samples), `make sndr FIN=F CORNER=C` (a coherent 128-point record at another input frequency or corner).
+Other targets: `make corners` (every bench at the three corners), `make mc SEEDS=N` (static transitions over N mismatch samples), `make sndr FIN=F CORNER=C` (a coherent 128-point record at another input frequency or corner), `make core` (the drawn core and its own sign-off), `make budget` (the offset share of each block, 10 samples each, about 3 CPU hours) and `make crossed` (each block's shortest bench at the crossed cases of benches/crossed.toml).
 
-The project needs these tools: ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every bench against the locked limits in signoff/putfold.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending, with its reason.
+The project needs these tools: ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog, Magic, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every bench against the locked limits in signoff/putfold.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending, with its reason.
