@@ -191,3 +191,15 @@ Symptom: a regulated cascode on each summing node, meant to let the split carry 
 Cause: a PMOS common-source amplifier with its gate on the node puts the node one VSG below VDD, 0.60 V at ss_cold, and the pairs go into triode. A common-gate sense keeps the level but takes its current from the held remainder, so at the bottom of a node's swing the mirror it feeds turns off, and raising the mirror ratio for gain makes it too slow.
 
 Fix: not kept. The split cascodes were lengthened instead (0.7 by 0.4 um fingers), which cut the converter's offset sigma from 1.85 to 1.49 mV at the cost of the ss_cold bandwidth. An AC-coupled amplifier that leaves the gate lines on PCAS at DC is the next candidate.
+
+## Transmission-gate latch
+
+The comparator's decision is a transmission-gate latch with a NAND-latch output, as the source paper's current comparator has it (the StrongARM of the first redesign was replaced for that reason). Failures met while it was brought up (block decks on the comparator, 30 samples at tt where an offset is given):
+
+- Symptom: outp sat 47 mV low during track, and a previous decision's offset was still there 24 ns later. Cause: the cross-coupled NMOS pair leaked about 1.4 uA with no footer and acted as a negative resistance across the transimpedance outputs. Fix: a footer device on CLK.
+- Symptom: decisions alternated over 0.29 uA of input. Cause: the node between the stacked NMOS of the set and reset NAND gates kept charge from the last decision and coupled it into the latch at the next rising edge. Fix: the pull-down returns to CLKB, so there is no series node.
+- Symptom: about 300 nA of offset sigma. Cause: the loop starts from the track level and trips near 0.48 V, where the weak-inversion NMOS pair has about ten times the PMOS pair's gm. Fix: a wide PMOS pair (8u by 0.5u) and a weak, long NMOS pair (1.5u by 1.5u); 122 nA in all, 91 nA of it the latch.
+- Symptom: a systematic clocked offset of 230 nA with ss devices and bcs resistors. Cause: the pass NMOS barely conducted at the 0.35 to 0.47 V track level. Fix: pass NMOS of 0.5u by 0.5u, whose lower VT passes that level; 0 to 5 nA at every corner and crossed case.
+- Symptom: CLKBI lagged CLKI by 48 to 91 ps at ss_cold. Cause: the set and reset pull-downs now return on CLKBI. Fix: a stronger complement path in the clock driver.
+
+The latch loads each transimpedance output with about 21 fF in track, against 7 fF for the StrongARM, which costs the folding bandwidth about 8% at ss_cold.
