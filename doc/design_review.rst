@@ -34,7 +34,7 @@ First review
      - The offset budget summed device sigmas without the slope lost at a crossing or the DC terms, so 20 seeds pass INL of 1 LSB only 12 to 33% of the time.
      - serious
      - Budget each transition with every DC term, aim at 1.1 mV.
-     - ``static`` with 20 seeds at tt, clocked comparator offsets included: INL from 0.45 to 1.08 LSB, two samples above 1 LSB, offset sigma 1.49 mV. The interpolator's split dominates (`make budget`, design notes). Listed in signoff/pending.
+     - ``static`` with 20 seeds at tt, clocked comparator offsets included: INL from 0.45 to 1.08 LSB, two samples above 1 LSB, offset sigma 1.505 mV. The interpolator's split dominates (`make budget`, design notes). Listed in signoff/pending.
    * - R5
      - Diode mirrors that copy a folder's DC current either cost offset or put a 5 MHz pole on the summing node.
      - serious
@@ -122,17 +122,17 @@ After the first circuit the budgets were rewritten from its measurements and rev
      - The comparator's offset target sat below its own floor once the two inputs and the latch are counted.
      - serious
      - Transimpedance input stages whose offset is the gain device's VT spread over the transimpedance, and a latch counted in the share. The static bench adds every comparator's clocked decision offset to its transitions.
-     - ``make budget`` on the first redesign (StrongARM latch, 10 samples at tt): comparator with its latch 0.19 LSB, against 0.14 targeted. The split of the interpolator, 0.38 LSB, was the largest share (design notes). The transmission-gate latch that replaced the StrongARM was not budgeted on its own; with it and longer split cascodes the converter's offset sigma fell from 1.85 to 1.49 mV (``static``, 20 samples at tt).
+     - ``make budget`` on the first redesign (StrongARM latch, 10 samples at tt): comparator with its latch 0.19 LSB, against 0.14 targeted. The split of the interpolator, 0.38 LSB, was the largest share (design notes). The transmission-gate latch that replaced the StrongARM was not budgeted on its own; with it and longer split cascodes the converter's offset sigma fell from 1.85 to 1.505 mV (``static``, 20 samples at tt).
    * - T2
      - The summing nodes could not reach 450 MHz with the comparators' DC held.
      - serious
      - Summing-node sources fed from a replica, pairs at 24 um, stage poles reported by the bandwidth bench from each node's own admittance.
-     - ``bandwidth`` at ss_cold: VIN node POLE_VIN, preamplifier output POLE_PRE, summing node POLE_SUM with CAP_SUM of its own, comparator input POLE_CMP, whole chain BW_SS. The summing node is the lowest pole, and 160 MHz is not met (signoff/pending).
+     - ``bandwidth`` at ss_cold: VIN node 313 MHz (2.55 pF), preamplifier output 274 MHz (238 fF), summing node 141 MHz (438 fF), comparator input 545 MHz (16 fF), whole chain 78.8 MHz (`signoff sim` of the bandwidth bench on the final design; the clean-clone run gives the same chain figure). The summing node is the lowest pole, and 160 MHz is not met (signoff/pending).
    * - T3
      - A preamplifier output at 450 MHz needs about twice the preamplifier current.
      - serious
      - Preamplifier gain near 3.8 with a shared load drop and bleed sources, poles re-allocated.
-     - ``power`` at tt: POWER mW, beside the pole table of T2.
+     - ``power`` at tt: 3.47 mW, beside the pole table of T2.
    * - T4
      - A saturated preamplifier drives its folding pair's on device into triode with fast devices at 1.08 V and 70 C.
      - serious

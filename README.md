@@ -51,21 +51,24 @@ The comparators sample on the rising edge of CLK and hold their decision until t
 
 ## Results
 
-Every figure below comes from simulation of the schematic (SPICE netlists with estimated wire loads, no layout extracted), in the run of `signoff run signoff/putfold.toml` that `.ci/run` made on a clean clone on 2026-12-20. The table is signoff's spec/table.md of that run. Rows that are missed or not measured are listed, with their reasons, in signoff/pending, so the verdict of that run was SIGNOFF OPEN, not SIGNOFF PASS.
+Every figure below comes from the run of `signoff run signoff/putfold.toml` that `.ci/run` made on a clean clone on 2026-12-20 (commit e644220, whose circuits are those of this commit). fold_core is simulated from its drawn layout, extracted with its wiring capacitance; every other block is simulated from its schematic with estimated wire loads, which signoff's status column calls "on the schematic". The table is signoff's spec/table.md of that run. The rows that are missed or not measured are listed, with their recorded attempts, in signoff/pending; offset_sigma was added there after this run, which ended SIGNOFF FAIL because it was not yet listed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 128 clocked conversions of a full-scale ramp, distinct output codes (transistors, core extracted once drawn) | at least 64 | 64 |  | tt | 64 | 64 | met on the schematic |
 | 128 clocked conversions of a full-scale ramp, worst output code error against the ladder's own end taps | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| static \|DNL\| at typical (transistors, core extracted once drawn) | at most 0.5 | 0.0152 | LSB | tt | 0.0152 | 0.0152 | met on the schematic |
+| static \|DNL\| at typical (transistors, core extracted once drawn) | at most 0.5 | 0.0309 | LSB | tt | 0.0309 | 0.0309 | met on the schematic |
 | static missing codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| static \|DNL\| | at most 0.8 | 0.0152 | LSB | tt | 0.0075 | 0.0152 | met on the schematic |
-| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical | at most 1 | 9.6031 | LSB | tt sample 5 | 1.2762 | 9.6031 | missed on the schematic |
-| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical, stretch | at most 0.5 | 9.6031 | LSB | tt sample 5 | 1.2762 | 9.6031 | missed on the schematic (stretch) |
-| SNDR, coherent 128-point record, fin = 2.34375 MHz at 20 MS/s, -0.5 dBFS | at least 33 | 33.739 | dB | ss_cold | 33.739 | 34.728 | met on the schematic |
-| folding-current -3 dB bandwidth, VIN through 200 ohm to a comparator input (core extracted once drawn) | at least 160 | 73.809 | MHz | ff_hot | 73.809 | 81.947 | missed on the schematic |
-| total power from the supply and the ladder reference, 20 MS/s, 1.2 V, 27 C | at most 4 | 3.1496 | mW | tt | 3.1496 | 3.1496 | met on the schematic |
-| bias start-up, supply ramp end to bias current within 2 percent of final, worst of a 1 us and a 100 us ramp | at most 5 | 0.175 | us | ss_cold | 0.007 | 0.175 | met on the schematic |
+| static \|DNL\| | at most 0.8 | 0.0309 | LSB | tt | 0.0217 | 0.0309 | met on the schematic |
+| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical | at most 1 | 1.0782 | LSB | tt sample 12 | 0.4478 | 1.0782 | missed on the schematic |
+| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical, stretch | at most 0.5 | 1.0782 | LSB | tt sample 12 | 0.4478 | 1.0782 | missed on the schematic (stretch) |
+| input-referred offset sigma of the transitions, rms of the transitions about the best-fit line, mean over 20 mismatch samples at typical | at most 1.5 | 1.5046 | mV | tt, mean of 20 samples | 1.5046 | 1.5046 | missed on the schematic |
+| input span over which one preamplifier and folding pair moves from 5 to 95 percent of its tail current on one side, at least one fold | at least 40 | 62.428 | mV | ss_cold | 62.428 | 69.576 | met on the schematic |
+| SNDR, coherent 128-point record, fin = 2.34375 MHz at 20 MS/s, -0.5 dBFS | at least 33 | 34.96 | dB | ss_cold | 34.96 | 35.512 | met on the schematic |
+| folding-current -3 dB bandwidth, VIN through 200 ohm to a comparator input (core extracted once drawn) | at least 160 | 78.825 | MHz | ss_cold | 78.825 | 113.26 | missed on the schematic |
+| total power from the supply and the ladder reference, 20 MS/s, 1.2 V, 27 C | at most 4 | 3.4677 | mW | tt | 3.4677 | 3.4677 | met on the schematic |
+| bias start-up, supply ramp end to bias current within 2 percent of final, worst of a 1 us and a 100 us ramp | at most 5 | 0.215 | us | ss_cold | 0.065 | 0.215 | met on the schematic |
+| worst phase margin of every feedback amplifier in the IP (today the comparators' transimpedance stages), each with its real load | at least 45 | 66.892 | deg | ff_hot | 66.892 | 74.46 | met on the schematic |
 | model against transistors, worst code transition difference | at most 0.3 |  | LSB |  |  |  | not measured |
 | model SNDR at fin = 9.84375 MHz, slow corner, stretch | at least 33 |  | dB |  |  |  | not measured (stretch) |
 | encoder self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -73,11 +76,11 @@ Every figure below comes from simulation of the schematic (SPICE netlists with e
 | encoder through the sg13g2_stdcell flow, routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | encoder worst setup slack at slow and fast corners, 5 percent derate, 50 ns clock | at least 0 |  | ns |  |  |  | not measured |
 | encoder worst hold slack at slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| input-referred tanh scale of one preamplifier and folding pair | at least 20, at most 28 | 20.784 | mV | ss_cold | 20.784 | 25.738 | met on the schematic |
+| input-referred tanh scale of one preamplifier and folding pair | at least 20, at most 28 | 21.718 | mV | ss_cold | 21.718 | 25.479 | met on the schematic |
 | comparator outputs that move while CLK is low, 32 conversions over the first folds | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | codes other than 0 or 63 for inputs more than 1 LSB outside the full scale, ramp from 0.5 to 1.1 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| under-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least -3.5, at most -0.5 | -1.9987 | LSB | ss_cold | -1.9993 | -1.9987 | met on the schematic |
-| over-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least 64.5, at most 67.5 | 66 | LSB | tt | 66 | 66 | met on the schematic |
+| under-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least -3.5, at most -0.5 | -1.86 | LSB | ss_cold | -1.8876 | -1.86 | met on the schematic |
+| over-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least 64.5, at most 67.5 | 65.737 | LSB | ff_hot | 65.737 | 65.794 | met on the schematic |
 
 Longer runs are make targets or design-time `signoff sim` runs, and their results are recorded here, misses too. Each names the design it ran on.
 
@@ -85,7 +88,7 @@ Longer runs are make targets or design-time `signoff sim` runs, and their result
 |---|---|---|---|
 | `make sndr FIN=9.84375e6 CORNER=tt` | 2026-12-20 | SNDR 27.6 dB at fin = 9.84375 MHz, tt, first circuit | schematic |
 | `signoff sim signoff/putfold.toml sndr --corner tt --at fin=4.84375e6` | 2026-12-20 | SNDR 35.4 dB at fin = 4.84375 MHz, tt; the run converged (gear, default tolerances), on the redesign before its last latch and split-cascode change | schematic, core extracted |
-| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | INL 0.45 to 1.08 LSB, offset sigma 1.49 mV (mean), final design, the CI samples | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | INL 0.45 to 1.08 LSB, offset sigma 1.49 mV (mean), final design, the CI samples; the clean-clone run of the same samples gave 1.505 mV | schematic, core extracted |
 | `make budget` | 2026-12-20 | offset share by block, first redesign: interpolator 0.38 LSB, comparator 0.19, fold_core 0.19, preamplifier with averaging 0.11, the rest 0.06 (table in doc/design_notes.md) | schematic |
 | `make crossed` | 2026-12-20 | final design: tanh scale 19.83 to 27.94 mV (19.83 mV, under 20, with ss devices at 1.32 V and 0 C); static with ff devices at 1.08 V and 70 C: no missing code, DNL 0.72, INL 2.59 LSB, and in the three other cases DNL of at most 0.037 and INL of at most 0.12 LSB; start-up 0.015 to 0.175 us; phase margin 66.4 to 71.0 degrees; folding bandwidth 95.7 to 102.9 MHz | schematic, core extracted |
 

@@ -190,7 +190,7 @@ Symptom: a regulated cascode on each summing node, meant to let the split carry 
 
 Cause: a PMOS common-source amplifier with its gate on the node puts the node one VSG below VDD, 0.60 V at ss_cold, and the pairs go into triode. A common-gate sense keeps the level but takes its current from the held remainder, so at the bottom of a node's swing the mirror it feeds turns off, and raising the mirror ratio for gain makes it too slow.
 
-Fix: not kept. The split cascodes were lengthened instead (0.7 by 0.4 um fingers), which cut the converter's offset sigma from 1.85 to 1.49 mV at the cost of the ss_cold bandwidth. An AC-coupled amplifier that leaves the gate lines on PCAS at DC is the next candidate.
+Fix: not kept. The split cascodes were lengthened instead (0.7 by 0.4 um fingers), which cut the converter's offset sigma from 1.85 to 1.505 mV at the cost of the ss_cold bandwidth. An AC-coupled amplifier that leaves the gate lines on PCAS at DC is the next candidate.
 
 ## Transmission-gate latch
 
