@@ -8,7 +8,7 @@ xload OUT pb VDD VDD sg13_lv_pmos w=3u l=1u  $ about 9 uA at tt, one short finge
 * gain stage
 * The comparator joins the TAIL ports of its two stages, so each stage carries twice the tail resistance.
 * The joined node is a virtual ground for the difference and lifts both inputs by about 0.1 V.
-xamp OUT IN TAIL VSS sg13_lv_nmos w=8u l=0.4u ng=2  $ weak inversion for about 200 uS, 3.2 um2 for 2.2 mV of vt sigma
+xamp OUT IN TAIL VSS sg13_lv_nmos w=16u l=0.4u ng=4  $ weak inversion for about 200 uS, 6.4 um2 for 1.6 mV of vt sigma; 3.2 um2 left the comparator at 127 nA of offset
 xtail TAIL VSS VSS rppd w=1u l=55u  $ about 14 kohm, sets the lift that keeps the input near 0.3 V at 2 uA on fast devices
 
 * feedback and input sink

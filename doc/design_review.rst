@@ -34,7 +34,7 @@ First review
      - The offset budget summed device sigmas without the slope lost at a crossing or the DC terms, so 20 seeds pass INL of 1 LSB only 12 to 33% of the time.
      - serious
      - Budget each transition with every DC term, aim at 1.1 mV.
-     - ``static`` with 20 seeds at tt, clocked comparator offsets included: INL from 0.45 to 1.08 LSB, two samples above 1 LSB, offset sigma 1.505 mV. The interpolator's split dominates (`make budget`, design notes). Listed in signoff/pending.
+     - ``static`` with 20 seeds at tt, clocked comparator offsets included, final design (`signoff sim`): INL from 0.41 to 1.03 LSB, one sample above 1 LSB, offset sigma 1.420 mV against the 1.5 mV of the offset_sigma row and the 1.1 mV aimed at. The interpolator's split, fold_core and the comparator are the three largest shares, 0.15 to 0.20 LSB each (`make budget`, design notes). The INL row is listed in signoff/pending.
    * - R5
      - Diode mirrors that copy a folder's DC current either cost offset or put a 5 MHz pole on the summing node.
      - serious
@@ -122,7 +122,7 @@ After the first circuit the budgets were rewritten from its measurements and rev
      - The comparator's offset target sat below its own floor once the two inputs and the latch are counted.
      - serious
      - Transimpedance input stages whose offset is the gain device's VT spread over the transimpedance, and a latch counted in the share. The static bench adds every comparator's clocked decision offset to its transitions.
-     - ``make budget`` on the first redesign (StrongARM latch, 10 samples at tt): comparator with its latch 0.19 LSB, against 0.14 targeted. The split of the interpolator, 0.38 LSB, was the largest share (design notes). The transmission-gate latch that replaced the StrongARM was not budgeted on its own; with it and longer split cascodes the converter's offset sigma fell from 1.85 to 1.505 mV (``static``, 20 samples at tt).
+     - ``make budget`` (10 samples a group at tt, schematic cells, design notes): on the first redesign (StrongARM latch) the comparator with its latch gave 0.19 LSB against 0.14 targeted, and the interpolator's split 0.38 LSB. On the transmission-gate latch with 0.7 by 0.4 um split cascodes: comparator with its latch 0.169 LSB, interpolator 0.199, fold_core 0.171, preamplifier with averaging 0.078, the rest 0.026; converter offset sigma 1.505 mV. With the comparator's gain device doubled (the final design) the comparator group gave 0.146 LSB (``make budget BLOCKS=comparator``; the other groups were not run again, their cells did not change) and the converter 1.420 mV (``static``, 20 samples at tt). The comparator share is still above the 0.14 LSB targeted, by 0.006 LSB.
    * - T2
      - The summing nodes could not reach 450 MHz with the comparators' DC held.
      - serious

@@ -125,18 +125,18 @@ def test_static_transitions_of_an_ideal_converter():
     assert np.allclose(points, 0.64 + 0.005 * np.arange(1, 64), atol=1e-5)
 
 
-def clocked_record(track_balance, latch_flip, resistance=0.1):
-    """A clocked run with the drive rising 0.1 uA a cycle from -1.2 uA; per comparator the drive at
-    which its track output crosses zero and the drive above which its latch decides high."""
+def clocked_record(track_balance, latch_flip, resistance=0.1, shift=0.0):
+    """A clocked run with the drive rising 0.1 uA a cycle from -1.2 uA (plus shift); per comparator the
+    drive at which its track output crosses zero and the drive above which its latch decides high."""
     time = np.arange(0, 1.33e-6, 0.5e-9)
     clock = np.where((time > 99.95e-9) & (((time - 99.95e-9) % PERIOD) < PERIOD / 2), LEVEL, 0.0)
     step = np.clip(np.floor((time - 105.5e-9) / PERIOD) + 1, 0, 24)
-    drive = -1.2 + 0.1 * step
+    drive = -1.2 + shift + 0.1 * step
     decided = np.clip(np.floor((time - 99.95e-9) / PERIOD), -1, 24)
     record = {"time": time, "v(clk)": clock, "v(stair)": drive}
     for name, output in zip(static.COMPARATORS, static.OUTPUTS):
         record[name] = resistance * (drive - track_balance.get(name, 0.0))
-        high = (-1.2 + 0.1 * decided) > latch_flip.get(name, 0.05)
+        high = (-1.2 + shift + 0.1 * decided) > latch_flip.get(name, 0.05)
         record[output] = np.where((decided >= 0) & high, LEVEL, 0.0)
     return record
 
@@ -146,6 +146,13 @@ def test_clocked_offset_of_one_comparator():
     offsets = static.clocked_offsets(clocked_record({"fine3": 0.32}, {"fine3": 0.45}))
     assert offsets["fine3"] == pytest.approx(0.1 * (0.45 - 0.32), rel=1e-6)
     assert offsets["fine0"] == pytest.approx(0.1 * 0.05, rel=1e-6)
+
+
+def test_clocked_offset_on_the_retried_staircase():
+    # the deck's retry raises every step by a quarter step; the flip is read on the steps applied,
+    # here between 0.425 and 0.525 uA
+    offsets = static.clocked_offsets(clocked_record({"fine3": 0.32}, {"fine3": 0.45}, shift=0.025))
+    assert offsets["fine3"] == pytest.approx(0.1 * (0.475 - 0.32), rel=1e-6)
 
 
 def test_clocked_offset_that_never_flips():

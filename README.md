@@ -88,9 +88,12 @@ Longer runs are make targets or design-time `signoff sim` runs, and their result
 |---|---|---|---|
 | `make sndr FIN=9.84375e6 CORNER=tt` | 2026-12-20 | SNDR 27.6 dB at fin = 9.84375 MHz, tt, first circuit | schematic |
 | `signoff sim signoff/putfold.toml sndr --corner tt --at fin=4.84375e6` | 2026-12-20 | SNDR 35.4 dB at fin = 4.84375 MHz, tt; the run converged (gear, default tolerances), on the redesign before its last latch and split-cascode change | schematic, core extracted |
-| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | INL 0.45 to 1.08 LSB, offset sigma 1.49 mV (mean), final design, the CI samples; the clean-clone run of the same samples gave 1.505 mV | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | final design: INL 0.41 to 1.03 LSB (1 of 20 above 1), offset sigma 1.420 mV (mean), the CI samples; before the comparator change 0.45 to 1.08 LSB and 1.49 mV | schematic, core extracted |
+| `signoff sim signoff/putfold.toml sndr --corner tt --at fin=7.34375e6` | 2026-12-20 | SNDR 31.9 dB at fin = 7.34375 MHz, tt, design before the comparator change; the run converged with gear and default tolerances in about 18 minutes of one thread on a loaded machine. Below the 33 dB that the row asks at 2.34375 MHz, because the folding bandwidth is short (signoff/pending) | schematic, core extracted |
 | `make budget` | 2026-12-20 | offset share by block, first redesign: interpolator 0.38 LSB, comparator 0.19, fold_core 0.19, preamplifier with averaging 0.11, the rest 0.06 (table in doc/design_notes.md) | schematic |
-| `make crossed` | 2026-12-20 | final design: tanh scale 19.83 to 27.94 mV (19.83 mV, under 20, with ss devices at 1.32 V and 0 C); static with ff devices at 1.08 V and 70 C: no missing code, DNL 0.72, INL 2.59 LSB, and in the three other cases DNL of at most 0.037 and INL of at most 0.12 LSB; start-up 0.015 to 0.175 us; phase margin 66.4 to 71.0 degrees; folding bandwidth 95.7 to 102.9 MHz | schematic, core extracted |
+| `make budget` | 2026-12-20 | offset share by block, transmission-gate latch and 0.7 by 0.4 um split cascodes: interpolator 0.199 LSB, fold_core 0.171, comparator with its latch 0.169, preamplifier with averaging 0.078, the rest 0.026 (9 of 10 samples, one stopped at a metastable edge before the bench's retry was added) | schematic |
+| `make budget BLOCKS=comparator` | 2026-12-20 | final design, comparator gain device doubled: comparator with its latch 0.146 LSB (the other groups not run again, their cells unchanged) | schematic |
+| `make crossed` | 2026-12-20 | final design: tanh scale 19.83 to 27.94 mV (19.83 mV, under 20, with ss devices at 1.32 V and 0 C); static with ff devices at 1.08 V and 70 C: no missing code, DNL 0.72, INL 2.60 LSB, and in the three other cases DNL of at most 0.033 and INL of at most 0.12 LSB; start-up 0.015 to 0.175 us; phase margin 62.5 to 66.5 degrees; folding bandwidth 92.9 to 100.4 MHz | schematic, core extracted |
 
 No binding row applies at 9.84375 MHz on the transistors. The specification asks 33 dB of the model there, at the slow corner, as a stretch row. The crossed cases and their misses are listed in signoff/pending.
 
@@ -114,6 +117,6 @@ Two commands do all the set-up on a fresh machine:
 | `make typ` | the ramp and the static transitions at the typical corner |
 | `make test` | the measurement tests, then `signoff run` on signoff/fold_core.toml and signoff/putfold.toml |
 
-Other targets: `make corners` (every bench at the three corners), `make mc SEEDS=N` (static transitions over N mismatch samples), `make sndr FIN=F CORNER=C` (a coherent 128-point record at another input frequency or corner), `make core` (the drawn core and its own sign-off), `make budget` (the offset share of each block, 10 samples each, about 3 CPU hours) and `make crossed` (each block's shortest bench at the crossed cases of benches/crossed.toml).
+Other targets: `make corners` (every bench at the three corners), `make mc SEEDS=N` (static transitions over N mismatch samples), `make sndr FIN=F CORNER=C` (a coherent 128-point record at another input frequency or corner), `make core` (the drawn core and its own sign-off), `make budget` (the offset share of each block, 10 samples each, about 4 CPU hours) and `make crossed` (each block's shortest bench at the crossed cases of benches/crossed.toml).
 
 The project needs these tools: ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog, Magic, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every bench against the locked limits in signoff/putfold.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending, with its reason.

@@ -203,3 +203,33 @@ The comparator's decision is a transmission-gate latch with a NAND-latch output,
 - Symptom: CLKBI lagged CLKI by 48 to 91 ps at ss_cold. Cause: the set and reset pull-downs now return on CLKBI. Fix: a stronger complement path in the clock driver.
 
 The latch loads each transimpedance output with about 21 fF in track, against 7 fF for the StrongARM, which costs the folding bandwidth about 8% at ss_cold.
+
+## Offset budget of the final redesign
+
+`make budget` on the design of the transmission-gate latch and the 0.7 by 0.4 um split cascodes (the design whose converter gave an offset sigma of 1.505 mV, schematic cells, 10 samples a group at tt, run 2026-12-20):
+
+| Block with mismatch | Samples | Comparator path, sigma (LSB) | Fold to fold, sigma (LSB) | Rms about the line (LSB) | Worst INL (LSB) | Worst missing codes |
+|---|---|---|---|---|---|---|
+| comparator | 10 of 10 | 0.168 | 0.019 | 0.169 | 0.44 | 0 |
+| preamp | 10 of 10 | 0.027 | 0.074 | 0.078 | 0.36 | 0 |
+| other | 9 of 10 | 0.006 | 0.025 | 0.026 | 0.12 | 0 |
+| fold_core | 10 of 10 | 0.145 | 0.090 | 0.171 | 0.45 | 0 |
+| interpolator | 10 of 10 | 0.196 | 0.026 | 0.199 | 0.64 | 0 |
+
+The longer split cascodes halved the interpolator's share (0.38 to 0.20 LSB), and the comparator with its transmission-gate latch, counted together, fell from 0.19 to 0.17 LSB. One LSB is 5.0 mV. The three largest shares are now within 0.03 LSB of one another. The missing sample of the group "other" is the failure below.
+
+## Metastable decision on a staircase step
+
+Symptom: sample 8 of the group "other" in `make budget` stopped with 'timestep too small' at 701.5 ns of its clocked run, 1.5 ns after the decision on the first step above the balance.
+
+Cause: with the kit's mismatch only in the ladder, bias, coarse pair and clock driver, all 17 comparators are alike, and the clock driver's spread put their common clocked offset on that step (0.05 uA above the balance). Seventeen latches then started from nothing at once. A looser reltol (2e-3) passed the edge; 1e-12 of rshunt did not.
+
+Fix: the static bench runs its clocked staircase once more, every step a quarter step (25 nA) higher, when the first run stops early; the record carries the applied drive, so the offsets are read on the steps that were used. That sample's deck with the retry added, run with ngspice and the bench's own post-processing outside signoff, took the retry, ran to its end and gave an offset sigma of 0.16 mV, in line with the group's other nine samples. The budget table above was not run again. Tolerances stay as they were.
+
+## Comparator gain device
+
+Symptom: offset sigma 1.505 mV against 1.5 (the converter, 20 samples at tt); the comparator's share 0.169 LSB, the second largest.
+
+Cause: the transimpedance stage refers its gain device's VT spread to the input as a current, that spread over the feedback resistance (2.2 mV over 42 kohm), and the 3.2 um2 device gave 105 nA of the comparator's 127 nA of clocked offset sigma (block decks of the comparator with its real bias, 30 samples at tt).
+
+Fix: the gain device doubled to 16 by 0.4 um (6.4 um2): 76 nA in track and 103 nA clocked over the same 30 samples, and the comparator's share in `make budget BLOCKS=comparator` 0.146 LSB. The converter's offset sigma fell to 1.420 mV and its INL to 0.41 to 1.03 LSB (`signoff sim signoff/putfold.toml static --corner tt --samples 20`, schematic cells with the extracted core). Two other sizes were tried and not kept: the latch's PMOS pair doubled as well gave 93 nA but loaded the transimpedance outputs and cost the folding bandwidth 10 MHz at ss_cold (68.9 MHz); the gain device at four times the area cost 5.6 MHz there (73.6 MHz). At twice the area the ss_cold bandwidth is 79.2 MHz, against 78.8 before; tt fell from 104.4 to 101.1 MHz and ff_hot from 113.3 to 106.1 MHz. The phase margin of the transimpedance loops is 63.4 to 69.7 degrees at the three corners (66.9 to 74.5 before).
