@@ -26,12 +26,12 @@ ain [c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dc0 dc1 dc2 dc3 dc4 dc5 
 vsweep sweep 0 0
 * vshift moves the whole staircase by a quarter step for the one retry below
 vshift stair stairgrid dc 0
-vstair stairgrid 0 dc 0 pwl(0 -1.15 105n -1.15 106n -1.05 155n -1.05 156n -0.95 205n -0.95 206n -0.85 255n -0.85
-+ 256n -0.75 305n -0.75 306n -0.65 355n -0.65 356n -0.55 405n -0.55 406n -0.45 455n -0.45
-+ 456n -0.35 505n -0.35 506n -0.25 555n -0.25 556n -0.15 605n -0.15 606n -0.05 655n -0.05
-+ 656n 0.05 705n 0.05 706n 0.15 755n 0.15 756n 0.25 805n 0.25 806n 0.35 855n 0.35
-+ 856n 0.45 905n 0.45 906n 0.55 955n 0.55 956n 0.65 1005n 0.65 1006n 0.75 1055n 0.75
-+ 1056n 0.85 1105n 0.85 1106n 0.95 1155n 0.95 1156n 1.05 1205n 1.05 1206n 1.15)
+* 12 steps of 0.1 uA from -0.55 to 0.55 uA about each balance. The clocked flips of 816
+* comparators (48 runs over the corners, the crossed cases and mismatch samples) lay within
+* -0.30 to 0.30 uA; a flip outside the staircase fails the bench.
+vstair stairgrid 0 dc 0 pwl(0 -0.55 105n -0.55 106n -0.45 155n -0.45 156n -0.35 205n -0.35 206n -0.25 255n -0.25
++ 256n -0.15 305n -0.15 306n -0.05 355n -0.05 356n 0.05 405n 0.05 406n 0.15 455n 0.15
++ 456n 0.25 505n 0.25 506n 0.35 555n 0.35 556n 0.45 605n 0.45 606n 0.55)
 .subckt inject inp inn sweep stair
 voffset offset 0 0
 bp 0 inp i = 0.5e-6 * (v(sweep) + v(stair) + v(offset) + sqrt((v(sweep) + v(stair) + v(offset))^2 + 0.01))
@@ -126,15 +126,15 @@ alter @v.xinjover.voffset[dc] = balover
 * clocked decisions on a staircase of 0.1 uA a cycle about each balance
 * The steps sit half a step off the balance, so no decision is asked of a latch with exactly
 * nothing at its inputs, which leaves it metastable and stops the run.
-tran 1n 1.28u
+tran 1n 0.68u
 * A comparator whose clocked offset lands on a step is still left metastable, and the run
 * stops at that edge. It is run once more with every step a quarter step higher; the record
 * carries v(stair), so the offsets are read on the steps that were really applied.
 let stopped = time[length(time) - 1]
-if stopped < 1.279u
+if stopped < 0.679u
   echo clocked run stopped early, run again with the staircase a quarter step higher
   alter vshift dc = 0.025
-  tran 1n 1.28u
+  tran 1n 0.68u
 end
 let fine0 = v(xdut.xfine0.outp) - v(xdut.xfine0.outn)
 let fine1 = v(xdut.xfine1.outp) - v(xdut.xfine1.outn)

@@ -12,6 +12,6 @@ xamp OUT IN TAIL VSS sg13_lv_nmos w=16u l=0.4u ng=4  $ weak inversion for about 
 xtail TAIL VSS VSS rppd w=1u l=55u  $ about 14 kohm, sets the lift that keeps the input near 0.3 V at 2 uA on fast devices
 
 * feedback and input sink
-xrf OUT FB VSS rppd w=0.5u l=80u  $ about 42 kohm, small enough that xamp stays saturated up to 8 uA of input
+xrf OUT FB VSS rppd w=0.5u l=96u  $ about 50 kohm; the gain device's and the latch's offsets reach the input divided by it, 85 nA of comparator offset here against 104 nA at 42 kohm
 xsink FB NBIAS VSS VSS sg13_lv_nmos w=10u l=8u  $ about 5 uA, near the dc of a crossing so the output sits near the input, 80 um2 for its current match
 .ends transimpedance

@@ -88,12 +88,14 @@ Longer runs are make targets or design-time `signoff sim` runs, and their result
 |---|---|---|---|
 | `make sndr FIN=9.84375e6 CORNER=tt` | 2026-12-20 | SNDR 27.6 dB at fin = 9.84375 MHz, tt, first circuit | schematic |
 | `signoff sim signoff/putfold.toml sndr --corner tt --at fin=4.84375e6` | 2026-12-20 | SNDR 35.4 dB at fin = 4.84375 MHz, tt; the run converged (gear, default tolerances), on the redesign before its last latch and split-cascode change | schematic, core extracted |
-| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | final design: INL 0.41 to 1.03 LSB (1 of 20 above 1), offset sigma 1.420 mV (mean), the CI samples; before the comparator change 0.45 to 1.08 LSB and 1.49 mV | schematic, core extracted |
-| `signoff sim signoff/putfold.toml sndr --corner tt --at fin=7.34375e6` | 2026-12-20 | SNDR 31.9 dB at fin = 7.34375 MHz, tt, design before the comparator change; the run converged with gear and default tolerances in about 18 minutes of one thread on a loaded machine. Below the 33 dB that the row asks at 2.34375 MHz, because the folding bandwidth is short (signoff/pending) | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | final design: INL 0.41 to 0.97 LSB (none above 1), offset sigma 1.335 mV (mean), the CI samples; with the gain device doubled but the feedback resistor at 42 kohm 0.41 to 1.03 LSB and 1.420 mV | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20 --seed 2` | 2026-12-20 | final design, a second draw of 20 samples: INL 0.44 to 0.85 LSB, offset sigma 1.385 mV (1.467 mV with the feedback resistor at 42 kohm) | schematic, core extracted |
+| `signoff sim signoff/putfold.toml sndr --corner tt --at fin=7.34375e6` | 2026-12-20 | SNDR 31.6 dB at fin = 7.34375 MHz, tt, on the design with the comparator's gain device doubled and its feedback resistor still at 42 kohm (31.9 dB before the gain device change); each run converged with gear and default tolerances, in 15 to 18 minutes of one thread on a loaded machine. Below the 33 dB that the row asks at 2.34375 MHz, because the folding bandwidth is short (signoff/pending) | schematic, core extracted |
 | `make budget` | 2026-12-20 | offset share by block, first redesign: interpolator 0.38 LSB, comparator 0.19, fold_core 0.19, preamplifier with averaging 0.11, the rest 0.06 (table in doc/design_notes.md) | schematic |
 | `make budget` | 2026-12-20 | offset share by block, transmission-gate latch and 0.7 by 0.4 um split cascodes: interpolator 0.199 LSB, fold_core 0.171, comparator with its latch 0.169, preamplifier with averaging 0.078, the rest 0.026 (9 of 10 samples, one stopped at a metastable edge before the bench's retry was added) | schematic |
-| `make budget BLOCKS=comparator` | 2026-12-20 | final design, comparator gain device doubled: comparator with its latch 0.146 LSB (the other groups not run again, their cells unchanged) | schematic |
-| `make crossed` | 2026-12-20 | final design: tanh scale 19.83 to 27.94 mV (19.83 mV, under 20, with ss devices at 1.32 V and 0 C); static with ff devices at 1.08 V and 70 C: no missing code, DNL 0.72, INL 2.60 LSB, and in the three other cases DNL of at most 0.033 and INL of at most 0.12 LSB; start-up 0.015 to 0.175 us; phase margin 62.5 to 66.5 degrees; folding bandwidth 92.9 to 100.4 MHz | schematic, core extracted |
+| `make budget BLOCKS=comparator` | 2026-12-20 | comparator gain device doubled: comparator with its latch 0.146 LSB (the other groups not run again, their cells unchanged) | schematic |
+| `make budget BLOCKS=comparator` | 2026-12-20 | final design, feedback resistor raised to 50 kohm as well: comparator with its latch 0.128 LSB | schematic |
+| `make crossed` | 2026-12-20 | final design: tanh scale 19.83 to 27.94 mV (19.83 mV, under 20, with ss devices at 1.32 V and 0 C); static with ff devices at 1.08 V and 70 C: no missing code, DNL 0.73, INL 2.60 LSB, and in the three other cases DNL of at most 0.053 and INL of at most 0.121 LSB; start-up 0.015 to 0.175 us; phase margin 60.0 to 64.1 degrees; folding bandwidth 90.0 to 100.3 MHz | schematic, core extracted |
 
 No binding row applies at 9.84375 MHz on the transistors. The specification asks 33 dB of the model there, at the slow corner, as a stretch row. The crossed cases and their misses are listed in signoff/pending.
 

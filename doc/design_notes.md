@@ -233,3 +233,33 @@ Symptom: offset sigma 1.505 mV against 1.5 (the converter, 20 samples at tt); th
 Cause: the transimpedance stage refers its gain device's VT spread to the input as a current, that spread over the feedback resistance (2.2 mV over 42 kohm), and the 3.2 um2 device gave 105 nA of the comparator's 127 nA of clocked offset sigma (block decks of the comparator with its real bias, 30 samples at tt).
 
 Fix: the gain device doubled to 16 by 0.4 um (6.4 um2): 76 nA in track and 103 nA clocked over the same 30 samples, and the comparator's share in `make budget BLOCKS=comparator` 0.146 LSB. The converter's offset sigma fell to 1.420 mV and its INL to 0.41 to 1.03 LSB (`signoff sim signoff/putfold.toml static --corner tt --samples 20`, schematic cells with the extracted core). Two other sizes were tried and not kept: the latch's PMOS pair doubled as well gave 93 nA but loaded the transimpedance outputs and cost the folding bandwidth 10 MHz at ss_cold (68.9 MHz); the gain device at four times the area cost 5.6 MHz there (73.6 MHz). At twice the area the ss_cold bandwidth is 79.2 MHz, against 78.8 before; tt fell from 104.4 to 101.1 MHz and ff_hot from 113.3 to 106.1 MHz. The phase margin of the transimpedance loops is 63.4 to 69.7 degrees at the three corners (66.9 to 74.5 before).
+
+## Comparator feedback resistor
+
+Symptom: with the gain device doubled, a second mismatch draw (`--seed 2`, 20 samples at tt) gave an offset sigma of 1.467 mV, 2% under the row, and the latch was now the larger part of the comparator's offset (71 of 104 nA).
+
+Cause: both the gain device's VT spread and the latch's offset reach the input divided by the feedback resistance, which had been cut to 42 kohm for the case of ff devices with wcs resistors (see the comparator input entry above).
+
+Fix: 50 kohm (rppd 0.5 by 96 um). Over the same 30 block samples the comparator's clocked offset fell from 104 to 85 nA. The costs, each from `signoff sim` on the converter: folding bandwidth 78.1 MHz at ss_cold (79.2 before) and 90.0 MHz with ff devices and wcs resistors (94.7 before, far from the 47 MHz of the old failure); phase margin 61.1 to 67.7 degrees at the three corners; static at ss_cold and ff_hot without mismatch DNL 0.036 and 0.025 LSB. `make budget BLOCKS=comparator` then gave the comparator group 0.128 LSB (10 of 10 samples, comparator path 0.126, fold to fold 0.017, worst INL 0.38 LSB); the other groups were not run again, their cells did not change.
+
+## Clocked run length
+
+Symptom: a static run took about 6 minutes of one thread, over 4 of them in the clocked staircase, and the 20 samples made the static bench the largest share of CI.
+
+Cause: 24 steps from -1.15 to 1.15 uA, while the clocked flips of 816 comparators (48 runs over the corners, the crossed cases and mismatch samples) lay within -0.30 to 0.30 uA of their balances.
+
+Fix: 12 steps from -0.55 to 0.55 uA on the same grid, a 0.68 us run. At tt the transitions moved by at most 3.6 uV against the 24-step run, and the tran with its post-processing took 134 s in place of 242 s on a loaded machine. A flip outside the staircase still fails the bench.
+
+## INL and offset sigma over mismatch, by attempt
+
+The static bench with 20 samples at tt (the CI samples, clocked comparator offsets included from the redesign on; `signoff sim signoff/putfold.toml static --corner tt --samples 20`, schematic cells, core extracted from its drawing on):
+
+| Attempt | What changed | INL over the 20 samples (LSB) | Samples above 1 LSB | Offset sigma, mean (mV) |
+|---|---|---|---|---|
+| 1 | first circuit, comparator input mirrors | 1.3 to 9.6 | 20 | not measured |
+| 2 | redesign: StrongARM latch, 0.15 um split cascodes, averaging, 25 uA pairs | 0.45 to 1.34 | 6 | 1.85 |
+| 3 | split cascodes 0.7 by 0.4 um, transmission-gate latch, summing nodes referred to VDD | 0.45 to 1.08 | 2 | 1.505 (clean-clone run) |
+| 4 | comparator gain device doubled | 0.41 to 1.03 | 1 | 1.420 |
+| 5 | comparator feedback resistor 42 to 50 kohm (final) | 0.41 to 0.97 | 0 | 1.335 |
+
+A second draw of 20 samples (`--seed 2`) gave 0.44 to 0.98 LSB and 1.467 mV at attempt 4, and 0.44 to 0.85 LSB and 1.385 mV at attempt 5 (with the 12-step staircase). With attempt 5 both rows are met in both draws, the INL row on the CI samples by 0.03 LSB.
