@@ -13,6 +13,10 @@ vin vinsrc 0 sin({centre} {amplitude} {fin} {start})
 
 .include converter.sp
 
+* gear in place of the converter deck's trapezoidal steps: a sampling edge can find a comparator
+* at its threshold at any input frequency, and a trapezoidal run then stopped with 'timestep too small'
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
