@@ -127,7 +127,7 @@ After the first circuit the budgets were rewritten from its measurements and rev
      - The summing nodes could not reach 450 MHz with the comparators' DC held.
      - serious
      - Summing-node sources fed from a replica, pairs at 24 um, stage poles reported by the bandwidth bench from each node's own admittance.
-     - ``bandwidth`` at ss_cold: VIN node 313 MHz (2.55 pF), preamplifier output 274 MHz (238 fF), summing node 141 MHz (438 fF), comparator input 545 MHz (16 fF), whole chain 78.8 MHz (`signoff sim` of the bandwidth bench on the final design; the clean-clone run gives the same chain figure). The summing node is the lowest pole, and 160 MHz is not met (signoff/pending).
+     - ``bandwidth`` at ss_cold on the final design (`signoff sim`, extracted core): VIN node 313 MHz (2.55 pF), preamplifier output 274 MHz (238 fF), summing node 141 MHz (437 fF), whole chain 78.1 MHz. The comparator input reads 1689 MHz and 5 fF there; that probe reads the net admittance of the transimpedance input, whose loop makes it partly inductive, so since the gain device was doubled it is no longer a device capacitance (545 MHz and 16 fF before). The summing node is the lowest pole, and 160 MHz is not met (signoff/pending).
    * - T3
      - A preamplifier output at 450 MHz needs about twice the preamplifier current.
      - serious
@@ -137,7 +137,7 @@ After the first circuit the budgets were rewritten from its measurements and rev
      - A saturated preamplifier drives its folding pair's on device into triode with fast devices at 1.08 V and 70 C.
      - serious
      - The summing nodes are referred to VDD, and a shared load drop bounds the preamplifier's high output.
-     - Operating point of every pair at ff devices, 1.08 V, 70 C (design-time deck on the converter): the on device of a saturated pair keeps 0.125 V of Vds at worst (0.123 V with wcs resistors), and 0.226 V at a crossing. The bandwidth there was 97 MHz before the split cascodes were lengthened. The top ten codes compress there (see the crossed cases in the design notes).
+     - Operating point of every pair at ff devices, 1.08 V, 70 C (design-time deck on the converter): the on device of a saturated pair keeps 0.125 V of Vds at worst (0.123 V with wcs resistors), and 0.226 V at a crossing. The bandwidth there was 97 MHz before the split cascodes were lengthened and is 92.4 MHz on the final design (``make crossed``, case ff_low_hot); the pairs' operating point was not measured again after the comparator changes, which do not touch them. The top ten codes compress there (see the crossed cases in the design notes).
    * - T5
      - A comparator's clocked offset is a current, so it moves its transitions with alternating sign from fold to fold.
      - serious

@@ -51,24 +51,24 @@ The comparators sample on the rising edge of CLK and hold their decision until t
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/putfold.toml` that `.ci/run` made on a clean clone on 2026-12-20 (commit e644220, whose circuits are those of this commit). fold_core is simulated from its drawn layout, extracted with its wiring capacitance; every other block is simulated from its schematic with estimated wire loads, which signoff's status column calls "on the schematic". The table is signoff's spec/table.md of that run. The rows that are missed or not measured are listed, with their recorded attempts, in signoff/pending; offset_sigma was added there after this run, which ended SIGNOFF FAIL because it was not yet listed.
+Every figure below comes from the run of `signoff run signoff/putfold.toml` that `.ci/run` made on a clean clone on 2026-12-20 (commit ec91b80, whose circuits and benches are those of this commit; it ended SIGNOFF OPEN, exit 0, in 36 minutes 46 seconds on 8 cores). fold_core is simulated from its drawn layout, extracted with its wiring capacitance; every other block is simulated from its schematic with estimated wire loads, which signoff's status column calls "on the schematic". The table is signoff's spec/table.md of that run. The rows that are missed or not measured are listed, with their recorded attempts, in signoff/pending. One thread's time for each run at tt in that run (read from the run folders' file times, 8 runs at once on 8 cores): ramp 809 s, sndr 1173 s (gear steps; the trapezoidal steps it used before took 948 s in the run before, which stopped at ff_hot), static 232 s (each of the 20 samples 224 s on average), hold 458 s, overrange 430 s, power 111 s, bandwidth 88 s, scale 27 s, startup 9 s, stability 1 s. The longest single runs are the ramp at ss_cold (1454 s) and the sndr bench at ff_hot (1201 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 128 clocked conversions of a full-scale ramp, distinct output codes (transistors, core extracted once drawn) | at least 64 | 64 |  | tt | 64 | 64 | met on the schematic |
 | 128 clocked conversions of a full-scale ramp, worst output code error against the ladder's own end taps | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| static \|DNL\| at typical (transistors, core extracted once drawn) | at most 0.5 | 0.0309 | LSB | tt | 0.0309 | 0.0309 | met on the schematic |
+| static \|DNL\| at typical (transistors, core extracted once drawn) | at most 0.5 | 0.0391 | LSB | tt | 0.0391 | 0.0391 | met on the schematic |
 | static missing codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| static \|DNL\| | at most 0.8 | 0.0309 | LSB | tt | 0.0217 | 0.0309 | met on the schematic |
-| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical | at most 1 | 1.0782 | LSB | tt sample 12 | 0.4478 | 1.0782 | missed on the schematic |
-| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical, stretch | at most 0.5 | 1.0782 | LSB | tt sample 12 | 0.4478 | 1.0782 | missed on the schematic (stretch) |
-| input-referred offset sigma of the transitions, rms of the transitions about the best-fit line, mean over 20 mismatch samples at typical | at most 1.5 | 1.5046 | mV | tt, mean of 20 samples | 1.5046 | 1.5046 | missed on the schematic |
+| static \|DNL\| | at most 0.8 | 0.0391 | LSB | tt | 0.0245 | 0.0391 | met on the schematic |
+| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical | at most 1 | 0.9731 | LSB | tt sample 20 | 0.4134 | 0.9731 | met on the schematic |
+| static \|INL\| against the best-fit line, in each of 20 mismatch samples at typical, stretch | at most 0.5 | 0.9731 | LSB | tt sample 20 | 0.4134 | 0.9731 | missed on the schematic (stretch) |
+| input-referred offset sigma of the transitions, rms of the transitions about the best-fit line, mean over 20 mismatch samples at typical | at most 1.5 | 1.3346 | mV | tt, mean of 20 samples | 1.3346 | 1.3346 | met on the schematic |
 | input span over which one preamplifier and folding pair moves from 5 to 95 percent of its tail current on one side, at least one fold | at least 40 | 62.428 | mV | ss_cold | 62.428 | 69.576 | met on the schematic |
-| SNDR, coherent 128-point record, fin = 2.34375 MHz at 20 MS/s, -0.5 dBFS | at least 33 | 34.96 | dB | ss_cold | 34.96 | 35.512 | met on the schematic |
-| folding-current -3 dB bandwidth, VIN through 200 ohm to a comparator input (core extracted once drawn) | at least 160 | 78.825 | MHz | ss_cold | 78.825 | 113.26 | missed on the schematic |
-| total power from the supply and the ladder reference, 20 MS/s, 1.2 V, 27 C | at most 4 | 3.4677 | mW | tt | 3.4677 | 3.4677 | met on the schematic |
+| SNDR, coherent 128-point record, fin = 2.34375 MHz at 20 MS/s, -0.5 dBFS | at least 33 | 35.08 | dB | ss_cold | 35.08 | 35.332 | met on the schematic |
+| folding-current -3 dB bandwidth, VIN through 200 ohm to a comparator input (core extracted once drawn) | at least 160 | 78.084 | MHz | ss_cold | 78.084 | 100.42 | missed on the schematic |
+| total power from the supply and the ladder reference, 20 MS/s, 1.2 V, 27 C | at most 4 | 3.4676 | mW | tt | 3.4676 | 3.4676 | met on the schematic |
 | bias start-up, supply ramp end to bias current within 2 percent of final, worst of a 1 us and a 100 us ramp | at most 5 | 0.215 | us | ss_cold | 0.065 | 0.215 | met on the schematic |
-| worst phase margin of every feedback amplifier in the IP (today the comparators' transimpedance stages), each with its real load | at least 45 | 66.892 | deg | ff_hot | 66.892 | 74.46 | met on the schematic |
+| worst phase margin of every feedback amplifier in the IP (today the comparators' transimpedance stages), each with its real load | at least 45 | 61.069 | deg | ff_hot | 61.069 | 67.678 | met on the schematic |
 | model against transistors, worst code transition difference | at most 0.3 |  | LSB |  |  |  | not measured |
 | model SNDR at fin = 9.84375 MHz, slow corner, stretch | at least 33 |  | dB |  |  |  | not measured (stretch) |
 | encoder self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -79,7 +79,7 @@ Every figure below comes from the run of `signoff run signoff/putfold.toml` that
 | input-referred tanh scale of one preamplifier and folding pair | at least 20, at most 28 | 21.718 | mV | ss_cold | 21.718 | 25.479 | met on the schematic |
 | comparator outputs that move while CLK is low, 32 conversions over the first folds | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | codes other than 0 or 63 for inputs more than 1 LSB outside the full scale, ramp from 0.5 to 1.1 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| under-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least -3.5, at most -0.5 | -1.86 | LSB | ss_cold | -1.8876 | -1.86 | met on the schematic |
+| under-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least -3.5, at most -0.5 | -1.86 | LSB | ss_cold | -1.8878 | -1.86 | met on the schematic |
 | over-range threshold in LSB from the bottom of the full scale, between the corrections' turning points | at least 64.5, at most 67.5 | 65.737 | LSB | ff_hot | 65.737 | 65.794 | met on the schematic |
 
 Longer runs are make targets or design-time `signoff sim` runs, and their results are recorded here, misses too. Each names the design it ran on.

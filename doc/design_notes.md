@@ -263,3 +263,11 @@ The static bench with 20 samples at tt (the CI samples, clocked comparator offse
 | 5 | comparator feedback resistor 42 to 50 kohm (final) | 0.41 to 0.97 | 0 | 1.335 |
 
 A second draw of 20 samples (`--seed 2`) gave 0.44 to 0.98 LSB and 1.467 mV at attempt 4, and 0.44 to 0.85 LSB and 1.385 mV at attempt 5 (with the 12-step staircase). With attempt 5 both rows are met in both draws, the INL row on the CI samples by 0.03 LSB.
+
+## Trapezoidal sndr run stopped at ff_hot
+
+Symptom: in a clean-clone run of .ci/run on the final design, the sndr bench at ff_hot stopped with 'timestep too small' at 1.80 us of its record and gave no figure; tt and ss_cold converged.
+
+Cause: the converter deck ran trapezoidal steps, chosen for speed. The stop fell 1.4 ns after a rising clock edge, inside the latches' decision, as the static bench's clocked run did before its retry; a sine input can put a comparator at its threshold at any edge and any input frequency.
+
+Fix: the sndr bench runs gear steps (the ramp keeps the trapezoidal steps of the converter deck). The same ff_hot deck with gear, run with ngspice outside signoff, passed 1.80 us without a stop. The CPU time it costs is in the README's results section.
