@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design, and reviewed again later from the specification and the plan alone. Each finding below was a failing case worked by hand; the table gives its severity, what the design does about it, and the run that covers it with what that run showed. The figures come from simulations of the schematic cells with estimated wire loads and of fold_core as drawn and extracted. A bench named beside a figure means its run in the clean-clone `.ci/run` whose table is in the README; the few figures from design-time decks or `signoff sim` runs say so.
+The plan was reviewed before design, and reviewed again later from the specification and the plan alone. Each finding below is a failing case of the plan; the table gives its severity, what the design does about it, and the run that covers it with what that run showed. The figures come from simulations of the schematic cells with estimated wire loads and of fold_core as drawn and extracted. A bench named beside a figure means its run in the clean-clone `.ci/run` whose table is in the README; the few figures from design-time decks or `signoff sim` runs say so.
 
 First review
 ------------
