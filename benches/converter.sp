@@ -20,5 +20,6 @@ aout [q0 q1 q2 q3 q4 q5] [d0 d1 d2 d3 d4 d5] tovolts
 * the bridges and the encoder would otherwise force trtol down to 1 and triple the run time
 .option xtrtol=7
 
-* trapezoidal steps need a quarter fewer Newton iterations here than gear
+* trapezoidal steps need a quarter fewer Newton iterations here than gear; the sndr bench sets gear
+* after this include (design notes, trapezoidal sndr run stopped at ff_hot)
 .option method=trap

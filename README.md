@@ -90,7 +90,7 @@ Longer runs are make targets or design-time `signoff sim` runs, and their result
 | `signoff sim signoff/putfold.toml sndr --corner tt --at fin=4.84375e6` | 2026-12-20 | SNDR 35.4 dB at fin = 4.84375 MHz, tt; the run converged (gear, default tolerances), on the redesign before its last latch and split-cascode change | schematic, core extracted |
 | `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | final design: INL 0.41 to 0.97 LSB (none above 1), offset sigma 1.335 mV (mean), the CI samples; with the gain device doubled but the feedback resistor at 42 kohm 0.41 to 1.03 LSB and 1.420 mV | schematic, core extracted |
 | `signoff sim signoff/putfold.toml static --corner tt --samples 20 --seed 2` | 2026-12-20 | final design, a second draw of 20 samples: INL 0.44 to 0.85 LSB, offset sigma 1.385 mV (1.467 mV with the feedback resistor at 42 kohm) | schematic, core extracted |
-| `signoff sim signoff/putfold.toml sndr --corner tt --at fin=7.34375e6` | 2026-12-20 | SNDR 31.6 dB at fin = 7.34375 MHz, tt, on the design with the comparator's gain device doubled and its feedback resistor still at 42 kohm (31.9 dB before the gain device change); each run converged with gear and default tolerances, in 15 to 18 minutes of one thread on a loaded machine. Below the 33 dB that the row asks at 2.34375 MHz, because the folding bandwidth is short (signoff/pending) | schematic, core extracted |
+| `signoff sim signoff/putfold.toml sndr --corner tt --at fin=7.34375e6` | 2026-12-20 | SNDR 31.6 dB at fin = 7.34375 MHz, tt, on the design with the comparator's gain device doubled and its feedback resistor still at 42 kohm (31.9 dB before the gain device change); each run converged with the converter deck's trapezoidal steps of that time and default tolerances, in 15 to 18 minutes of one thread on a loaded machine; not run again since the sndr bench moved to gear steps. Below the 33 dB that the row asks at 2.34375 MHz, because the folding bandwidth is short (signoff/pending) | schematic, core extracted |
 | `make budget` | 2026-12-20 | offset share by block, first redesign: interpolator 0.38 LSB, comparator 0.19, fold_core 0.19, preamplifier with averaging 0.11, the rest 0.06 (table in doc/design_notes.md) | schematic |
 | `make budget` | 2026-12-20 | offset share by block, transmission-gate latch and 0.7 by 0.4 um split cascodes: interpolator 0.199 LSB, fold_core 0.171, comparator with its latch 0.169, preamplifier with averaging 0.078, the rest 0.026 (9 of 10 samples, one stopped at a metastable edge before the bench's retry was added) | schematic |
 | `make budget BLOCKS=comparator` | 2026-12-20 | comparator gain device doubled: comparator with its latch 0.146 LSB (the other groups not run again, their cells unchanged) | schematic |
