@@ -6,7 +6,7 @@ PYTHON ?= python3
 BLOCKS ?=
 CORES ?= 8
 
-.PHONY: all build deps typ corners mc sndr budget crossed test clean core core-layout
+.PHONY: all build deps typ corners mc sndr budget crossed model encoder delays datasheet test clean core core-layout
 
 all: build
 
@@ -40,6 +40,18 @@ budget: build deps core-layout
 
 crossed: build deps core-layout
 	signoff sim benches/crossed.toml scale startup stability bandwidth static --out build/crossed
+
+model: build deps core-layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold -j 2 --out build/model
+
+encoder: build deps core-layout
+	signoff sim $(CONFIG) encoder flow --corner tt -j 2 --out build/encoder
+
+delays: build deps core-layout
+	$(PYTHON) benches/delays.py
+
+datasheet: deps
+	$(PYTHON) doc/datasheet.py
 
 test: build deps core-layout
 	$(PYTHON) -m pytest -q tests

@@ -68,6 +68,11 @@ xavg op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9
 xidle tap13 tap13 idlep idlen nbias vdd 0 preamp
 xfold idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen op13 on13 idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen ia ian ib ibn nbias vdd 0 fold_core
 
+* the coarse pair that the same preamplifier drives in the converter, into a comparator's input level
+xcoarse op13 on13 kp kn nbias pbias pcas vdd 0 coarse_pair
+vcoarsep kp 0 0.36
+vcoarsen kn 0 0.36
+
 * summing nodes held at the level that the bias sets for the interpolator's cascodes
 elevel level 0 xbias.sumlevel 0 1
 vsuma ia level 0
@@ -78,6 +83,12 @@ vsumbn ibn level 0
 .control
 dc vin 0.60 1.00 0.25m
 let pair = i(vsuma) - i(vsuman)
+let remainder = (i(vsuma) + i(vsuman)) / 2
+let coarse = i(vcoarsep) - i(vcoarsen)
+let coarse_dc = (i(vcoarsep) + i(vcoarsen)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata scale.txt pair remainder coarse coarse_dc
 let slope = abs(deriv(pair))
 let swing = (vecmax(pair) - vecmin(pair)) / 2
 let tanh_scale_mv = 1e3 * swing / vecmax(slope)

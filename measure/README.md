@@ -38,6 +38,10 @@ python3 -m measure.sndr FILE --cycles C [--column NAME]
 
 FILE holds one integer code (0..63) per line, with `#` comments and blank lines allowed. With `--column`, FILE is instead a whitespace table whose first data line names the columns, and the codes are read from column NAME. The script prints `sndr_db` and `enob`.
 
+## Code density
+
+`sine_histogram_transitions` takes the codes of a sine that overdrives both ends of the full scale and returns the 63 transitions in units of the sine's amplitude about its centre. A sine spends the share arccos(-x)/pi of its time below level x, so with H the share of samples below code k, transition k is -cos(pi H). `dnl_inl` then gives DNL and INL on its own best-fit line, so the amplitude and centre need not be known. A record in which code 0 or code 63 never appears is rejected, because its end transitions are unknown.
+
 ## Errors
 
 An unreadable or empty file, a line that cannot be parsed, a missing or repeated transition index, a missing column or a record that `sndr` rejects ends the script with exit status 1 and a message on stderr. No figure is printed in that case. Usage errors exit with status 2.
