@@ -51,7 +51,7 @@ delays: build deps core-layout
 	$(PYTHON) benches/delays.py
 
 datasheet: deps
-	$(PYTHON) doc/datasheet.py
+	$(PYTHON) doc/datasheet.py --readme
 
 test: build deps core-layout
 	$(PYTHON) -m pytest -q tests

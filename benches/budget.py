@@ -2,6 +2,7 @@ import argparse
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure import dnl_inl  # noqa: E402
 
 CONFIG = "signoff/putfold.toml"
+TABLE = ROOT / "build" / "budget" / "budget.md"
 GROUPS = {"comparator": ["transimpedance", "latch"], "preamp": ["preamp", "averaging"],
           "other": ["ladder", "bias", "coarse_pair", "clock_driver"]}
 MATCHED = re.compile(r"(\s)(sg13_lv_nmos|sg13_lv_pmos|rppd)(\s)")
@@ -91,6 +93,11 @@ def main():
     if strays:
         sys.exit(f"budget: the groups name {', '.join(strays)}, which is not a listed cell")
 
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0:
+        sys.exit(f"budget: no commit to name the run by: {commit.stderr.strip()}")
+    started = time.strftime("%Y-%m-%d %H:%M")
+
     # every copy first, so that all blocks see the same netlists
     for block in blocks:
         copies = ROOT / "build" / "budget" / block / "cells"
@@ -114,13 +121,19 @@ def main():
         except ValueError as error:
             sys.exit(f"budget: {error}")
 
-    print()
-    print("| Block with mismatch | Samples | Comparator path, sigma (LSB) | Fold to fold, sigma (LSB) "
-          "| Rms about the line (LSB) | Worst INL (LSB) | Worst missing codes |")
-    print("|---|---|---|---|---|---|---|")
+    table = ["| Block with mismatch | Samples | Comparator path, sigma (LSB) | Fold to fold, sigma (LSB) "
+             "| Rms about the line (LSB) | Worst INL (LSB) | Worst missing codes |",
+             "|---|---|---|---|---|---|---|"]
     for block, row in rows:
-        print(f"| {block} | {row['samples']} | {row['path_lsb']:.3f} | {row['rest_lsb']:.3f} | {row['rms_lsb']:.3f} "
-              f"| {row['inl_lsb']:.2f} | {row['missing']} |")
+        table.append(f"| {block} | {row['samples']} | {row['path_lsb']:.3f} | {row['rest_lsb']:.3f} "
+                     f"| {row['rms_lsb']:.3f} | {row['inl_lsb']:.2f} | {row['missing']} |")
+    print()
+    print("\n".join(table))
+
+    # the datasheet includes this file, so its first line names the run
+    named = (f"Run of {started} at commit {commit.stdout.strip()}, corner {options.corner}, {options.samples} "
+             f"mismatch samples a block, blocks {', '.join(blocks)}.")
+    TABLE.write_text(named + "\n\n" + "\n".join(table) + "\n")
 
 
 if __name__ == "__main__":

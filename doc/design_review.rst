@@ -64,12 +64,12 @@ First review
      - Registering the comparators on the rising edge takes some bits from the next sample.
      - serious
      - The encoder captures C, T, U and O on the falling edge and registers D on the rising edge.
-     - ``ramp`` at tt with the encoder in Icarus: 64 codes, worst error 1 LSB.
+     - ``ramp`` at tt with the encoder in Icarus: 64 codes, worst error 1 LSB. ``flow`` times the encoder's inputs from the comparators' output delays measured by the ``hold`` bench.
    * - R11
      - Inputs outside the full scale fold back into mid codes.
      - serious
      - Two range comparators, and the encoder forces 0 and 63.
-     - ``overrange`` at tt, a ramp from 0.5 to 1.1 V, row overrange_clamp.
+     - ``overrange`` at tt, a ramp from 0.5 to 1.1 V, row overrange_clamp. ``encoder`` sweeps the model with rtl/encoder.sv from 0 V to VDD and checks every code against the model's own transitions, 0 and 63 outside the full scale included (row encoder_bench).
 
 Second review
 -------------

@@ -271,3 +271,20 @@ Symptom: in a clean-clone run of .ci/run on the final design, the sndr bench at 
 Cause: the converter deck ran trapezoidal steps, chosen for speed. The stop fell 1.4 ns after a rising clock edge, inside the latches' decision, as the static bench's clocked run did before its retry; a sine input can put a comparator at its threshold at any edge and any input frequency.
 
 Fix: the sndr bench runs gear steps (the ramp keeps the trapezoidal steps of the converter deck). The same ff_hot deck with gear, run with ngspice outside signoff, passed 1.80 us without a stop. The CPU time it costs is in the README's results section.
+
+## Model fit deck found in place of a cell file
+
+Symptom: the model bench's bandwidth run stopped with 'model name is not found' on the title line of the model's comparator fit deck.
+
+Cause: the fit wrote its copies of the decks into the run folder under their own names, and the top's `.include comparator.sp` is searched in the working folder first, where the fit's comparator.sp now lay.
+
+Fix: the fit writes each deck as run_NAME.sp.
+
+## Transimpedance output pole of the model
+
+Symptom: the four node poles that the bandwidth bench prints (290.8, 297.4, 204.5 and 2755 MHz at tt) give a chain of about 146 MHz, while the bench's own folding bandwidth is 100.4 MHz.
+
+Cause: the bandwidth is read at the comparator's transimpedance outputs, whose pole no node probe reads (the comparator-input probe sees the loop's low input impedance).
+
+Fix: the model carries a fifth pole at the transimpedance output, set so that the five poles give exactly the bench's bandwidth: 186 MHz at tt (`make model`, schematic cells with fold_core extracted).
+
