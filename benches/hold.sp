@@ -20,9 +20,9 @@ vin vinsrc 0 pwl(0 {vfirst} {start} {vfirst} {start+(conversions-1)*period} {vla
 .control
 set wr_singlescale
 set wr_vecnames
-save vinsrc clk rst d0 d1 d2 d3 d4 d5 xdut.tap5 xdut.tap21 c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o
+save vinsrc clk clki rst d0 d1 d2 d3 d4 d5 xdut.tap5 xdut.tap21 c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o
 tran 1n 1.8u
-wrdata ramp.txt v(vinsrc) v(clk) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.tap5) v(xdut.tap21)
+wrdata ramp.txt v(vinsrc) v(clk) v(clki) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.tap5) v(xdut.tap21)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(u) v(o)
 .endc
 .end

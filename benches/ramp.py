@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from waves import aligned_codes, read_table, run_file
+from waves import aligned_codes, read_table, rising_edges, run_file
 
 LATENCY = 1
 COMPARATORS = [f"v({name})" for name in ("c0", "c1", "c2", "c3", "c4", "c5", "c6", "c7",
@@ -28,12 +28,38 @@ def track_changes(path):
     return changes
 
 
+def output_delays(path):
+    """Least and greatest delay of a comparator output crossing VDD/2 after the rising edge of CLKI before it."""
+    table = read_table(path, ["time", "v(clk)", "v(clki)", *COMPARATORS])
+    time, clock = table["time"], table["v(clki)"]
+    level = table["v(clk)"].max() / 2
+    edges = rising_edges(time, clock, level)
+    low = clock < level
+    delays = []
+    for name in COMPARATORS:
+        wave = table[name]
+        high = wave > level
+        flips = np.nonzero(high[1:] != high[:-1])[0] + 1
+        if np.any(low[flips] & low[flips - 1]):
+            raise ValueError(f"{path}: {name} moves while CLKI is low")
+        before, after = flips - 1, flips
+        moments = time[before] + (level - wave[before]) * (time[after] - time[before]) / (wave[after] - wave[before])
+        edge = np.searchsorted(edges, moments) - 1
+        if np.any(edge < 0):
+            raise ValueError(f"{path}: {name} moves before the first rising edge of CLKI")
+        delays.extend(moments - edges[edge])
+    if not delays:
+        raise ValueError(f"{path}: no comparator output crosses VDD/2")
+    return min(delays), max(delays)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--conversions", type=int, default=128)
     parser.add_argument("--outside", type=float, default=0.0,
                         help="LSB beyond the full scale past which a code must be clamped to 0 or 63")
-    parser.add_argument("--track", action="store_true", help="also count comparator outputs moving in track")
+    parser.add_argument("--track", action="store_true",
+                        help="also count comparator outputs moving in track, and time them from CLKI")
     options = parser.parse_args()
 
     path = run_file("ramp.txt")
@@ -57,6 +83,12 @@ def main():
         print(f"foldback_codes = {np.count_nonzero(below & (code != 0)) + np.count_nonzero(above & (code != 63))}")
     if moved is not None:
         print(f"track_changes = {moved}")
+        try:
+            fastest, slowest = output_delays(path)
+        except ValueError as error:
+            sys.exit(f"ramp: {error}")
+        print(f"output_delay_min_ns = {fastest * 1e9:.4f}")
+        print(f"output_delay_max_ns = {slowest * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -185,3 +185,63 @@ def test_track_changes_count_only_the_low_phase(tmp_path):
     columns["v(t2)"] = np.where(time > 2.7 * PERIOD, LEVEL, 0.0)
     path = write_table(tmp_path / "ramp.txt", columns)
     assert ramp.track_changes(path) == 1
+
+
+def clocked_outputs(path, delays, skew=0.4e-9, edges=4):
+    """CLK, CLKI `skew` behind it, and comparator outputs toggling `delays[name]` after every rising edge of CLKI."""
+    time = np.arange(0, (edges + 1) * PERIOD, 10e-12)
+    rises = PERIOD * np.arange(1, edges + 1)
+
+    def pulses(moments, width):
+        points = np.sort(np.concatenate([moments, moments + 50e-12, moments + width, moments + width + 50e-12]))
+        values = np.tile([0.0, LEVEL, LEVEL, 0.0], len(moments))
+        return np.interp(time, points, values)
+
+    columns = {"time": time, "v(clk)": pulses(rises, PERIOD / 2), "v(clki)": pulses(rises + skew, PERIOD / 2)}
+    for name in ramp.COMPARATORS:
+        columns[name] = np.zeros_like(time)
+    for name, delay in delays.items():
+        columns[name] = pulses(rises[::2] + skew + delay, PERIOD)
+    return write_table(path, columns)
+
+
+def test_output_delay_from_the_rising_edge_of_clki(tmp_path):
+    path = clocked_outputs(tmp_path / "ramp.txt", {"v(c5)": 1.3e-9})
+    fastest, slowest = ramp.output_delays(path)
+    assert fastest == pytest.approx(1.3e-9, abs=2e-12)
+    assert slowest == pytest.approx(1.3e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("first, second", [(0.8e-9, 2.6e-9), (2.6e-9, 0.8e-9)])
+def test_output_delay_least_and_greatest(tmp_path, first, second):
+    path = clocked_outputs(tmp_path / "ramp.txt", {"v(c0)": first, "v(u)": second})
+    assert ramp.output_delays(path) == pytest.approx((0.8e-9, 2.6e-9), abs=2e-12)
+
+
+def test_output_delay_of_an_output_moving_in_track(tmp_path):
+    path = clocked_outputs(tmp_path / "ramp.txt", {"v(t4)": 30e-9})
+    assert ramp.track_changes(path) > 0
+    with pytest.raises(ValueError, match="v\\(t4\\) moves while CLKI is low"):
+        ramp.output_delays(path)
+
+
+def test_output_delay_without_a_transition(tmp_path):
+    path = clocked_outputs(tmp_path / "ramp.txt", {})
+    with pytest.raises(ValueError, match="no comparator output"):
+        ramp.output_delays(path)
+
+
+def test_output_delay_of_a_garbled_record(tmp_path):
+    path = clocked_outputs(tmp_path / "ramp.txt", {"v(c5)": 1.3e-9})
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        ramp.output_delays(path)
+
+
+def test_output_delay_of_an_empty_record(tmp_path):
+    path = tmp_path / "ramp.txt"
+    path.write_text("")
+    with pytest.raises(ValueError, match="too few"):
+        ramp.output_delays(path)

@@ -114,6 +114,41 @@ fold_core is drawn by layout/fold_core.tcl (`make core-layout`, Magic with the k
 | held remainder, smallest of the four summing nodes | 20.2 uA | 11.7 uA | 35.3 uA |
 | summing-node capacitance of the core | 417 fF | 423 fF | 420 fF |
 
+## Real-number model
+
+model/putfold_model.sv is a real-number SystemVerilog model of the converter, run in Verilator. Its equations follow the circuit: the ladder taps, each preamplifier and folding pair as I tanh((VIN - tap - offset)/a), the two folders' alternating sums on IA - IAN and IB - IBN, the interpolator's weights into each fine comparator, each comparator's track threshold and clocked decision offset in current, the coarse and range pairs, and rtl/encoder.sv itself. The folding chain carries five first-order poles (VIN node, preamplifier output, summing node, comparator input and transimpedance output) and an input-referred noise term drawn once a decision from a seeded generator.
+
+No parameter is typed in. The model bench (`model`, a command bench, model/run.py) fits them at its corner from block runs through the corner's models and netlists (model/fit.py): the ladder's operating point, the scale bench's sweep of one preamplifier and folding pair (a tanh fit, with the coarse pair the same preamplifier drives), the interpolator's split into eight tracking comparators, one fine and one coarse comparator's track balance and clocked decision on a 0.02 uA staircase, the bandwidth bench's stage poles (the transimpedance pole is set so that the five poles give the bench's own bandwidth), and a `.noise` run of the chain. The noise is an estimate, because ngspice has no periodic noise analysis. The bench then runs the static bench on the transistors at the same corner and compares the 63 transitions.
+
+| Figure (`make model`, commit cbe2c2c, schematic cells with fold_core extracted) | tt | ss_cold |
+|---|---|---|
+| worst transition difference, model against transistors (row model_agreement, at most 0.3 LSB at tt) | 0.107 LSB | 0.094 LSB |
+| model SNDR, 128 points, fin = 9.84375 MHz (stretch row model_sndr_slow at ss_cold) | 37.82 dB | 36.42 dB |
+| model SNDR, 128 points, fin = 2.34375 MHz (transistors in the CI run: 35.12 and 35.08 dB) | 37.20 dB | 37.84 dB |
+| model SNDR, 4096 points, 2017 cycles (9.8486 MHz) | 37.37 dB | 36.72 dB |
+| code-density DNL and INL, 65536-point sine histogram | 0.020 and 0.017 LSB | 0.065 and 0.053 LSB |
+| input-referred noise of the chain, estimate from `.noise` | 280 uV rms | 310 uV rms |
+| fitted tanh scale | 22.06 mV | |
+| fitted transimpedance output pole | 186 MHz | 136 MHz |
+
+The model leaves out mismatch, the comparators' regeneration, memory and kickback, supply and substrate coupling and clock jitter. At 2.34375 MHz it is about 2 dB better than the transistors, whose excess error is dynamic (the static transitions are within 0.04 LSB at tt), so its Nyquist figure is an upper bound. With one preamplifier load resistor halved (tests/faults/preamp_load_halved.patch), the fit at tt gave a tanh scale of 29.88 mV in place of 22.06 mV, centred 21.3 mV above the tap, and the scale bench's tanh_scale row read 30.37 mV against its 28 mV bound. The whole transfer moved by about 4 LSB, so both the static bench's post script and the model's transition search stopped without figures there.
+
+## Encoder
+
+The encoder bench (`encoder`, benches/encoder.py) fits the model's dc parameters at tt, builds benches/encoder_bench.sv around the model and rtl/encoder.sv in Verilator, and checks every registered code, one cycle after its sample, against the number of the model's own transitions at or below the input. The input is a 1 mV ramp from 0 V to VDD, points 10 uV each side of every transition, sweeps with one fine comparator inverted (the code must stay within one LSB) and sweeps with every coarse threshold moved by 9.5 mV either way (the code must be exact). The reset test (benches/encoder_reset_tb.sv, Icarus) holds RST_N low with the inputs unknown, then floating, releases it between clock edges and counts output bits that are X or Z. A run on the fitted tt parameters made 4995 checks with 0 failures and found no unknown output bit (benches/encoder.py run outside signoff, about 1 minute of one thread with the block fits). With the coarse correction inverted (tests/faults/encoder_correction.patch) the bench fails.
+
+## Encoder layout
+
+The encoder is taken through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2, sg13g2_stdcell) by flow/run.py and flow/config.mk, with a 50 ns clock and timing repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Synthesis reads the SystemVerilog through slang. The flow bench (`flow`) runs it in its run folder and then times the routed database with the flow's parasitics in OpenSTA, once with each corner's Liberty, with flow/encoder.sdc read again so that the 5% early and late derate applies (the flow's own write_sdc drops the derate). The comparator outputs get input delays from flow/input_delays.tcl, which `make delays` (benches/delays.py) writes from the hold bench's comparator output delays at the three corners, counted from the rising edge of CLKI; the encoder captures them on the falling edge 25 ns later.
+
+| Corner of the hold bench (`make delays`, commit 42a7adc's circuits) | Least output delay | Greatest output delay |
+|---|---|---|
+| ss_cold | 1.864 ns | 3.788 ns |
+| tt | 1.261 ns | 3.071 ns |
+| ff_hot | 1.128 ns | 2.349 ns |
+
+A run of the flow bench (`signoff sim` with the bench alone, 5.5 minutes of CPU on two threads) gave 0 violations, a setup slack of 8.913 ns (the bound on the asynchronous RST_N; the worst register path, fine_q to code across half a period, has 14.05 ns at slow) and a hold slack of 0.299 ns (the code outputs against their zero minimum output delay, fast corner). The block has 989 instances, 23 of them registers, on a 57,145 um2 die. The violations figure counts the router's markers, antenna violations and the markers of the kit's KLayout deck except its 14 density and coverage rules (AFil, the metal and top-metal density rules), which apply to a whole die after fill; the script prints those on stderr. There is one parasitic extraction for both corners, from the platform's rules, with no split of minimum and maximum RC.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine:
@@ -123,6 +158,6 @@ Two commands do all the set-up on a fresh machine:
 | `make typ` | the ramp and the static transitions at the typical corner |
 | `make test` | the measurement tests, then `signoff run` on signoff/fold_core.toml and signoff/putfold.toml |
 
-Other targets: `make corners` (every bench at the three corners), `make mc SEEDS=N` (static transitions over N mismatch samples), `make sndr FIN=F CORNER=C` (a coherent 128-point record at another input frequency or corner), `make core` (the drawn core and its own sign-off), `make budget` (the offset share of each block, 10 samples each, about 4 CPU hours) and `make crossed` (each block's shortest bench at the crossed cases of benches/crossed.toml).
+Other targets: `make corners` (every bench at the three corners), `make mc SEEDS=N` (static transitions over N mismatch samples), `make sndr FIN=F CORNER=C` (a coherent 128-point record at another input frequency or corner), `make core` (the drawn core and its own sign-off), `make budget` (the offset share of each block, 10 samples each, about 4 CPU hours), `make crossed` (each block's shortest bench at the crossed cases of benches/crossed.toml), `make model` (the model bench at tt and ss_cold, into build/model), `make encoder` (the encoder bench and the flow, into build/encoder), `make delays` (the comparator output delays for the flow, from the hold bench at the three corners) and `make datasheet` (doc/datasheet.md, its plots and the results table above, from the last `signoff run`).
 
-The project needs these tools: ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog, Magic, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every bench against the locked limits in signoff/putfold.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending, with its reason.
+The project needs these tools: ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog, Verilator, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every bench against the locked limits in signoff/putfold.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending, with its reason.

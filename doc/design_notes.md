@@ -288,3 +288,11 @@ Cause: the bandwidth is read at the comparator's transimpedance outputs, whose p
 
 Fix: the model carries a fifth pole at the transimpedance output, set so that the five poles give exactly the bench's bandwidth: 186 MHz at tt (`make model`, schematic cells with fold_core extracted).
 
+
+## Codes out of order in one mismatch sample
+
+Symptom: in the clean-clone CI run of commit ec91b80, static sample 14 of the 20 at tt has three inner codes of negative width (the worst -0.056 LSB, code 18), so the bench counts 3 missing codes and a DNL of 1.06 LSB in that sample. Its INL is 0.77 LSB and its offset sigma 1.83 mV. The other 19 samples have no missing code.
+
+Cause: two neighbouring transitions come from two different fine comparators, so their offsets (0.37 LSB of sigma in that sample) can reverse the pair once in a while; a reversal by more than the code width removes the code. The specification judges missing codes and DNL at the corners without mismatch, and INL over the 20 samples, so no row is missed.
+
+Fix: none yet. It is stated in the datasheet. A lower offset sigma is the lever, as for the INL stretch row.
