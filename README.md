@@ -141,7 +141,7 @@ The encoder bench (`encoder`, benches/encoder.py) fits the model's dc parameters
 
 The encoder is taken through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2, sg13g2_stdcell) by flow/run.py and flow/config.mk, with a 50 ns clock and timing repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Synthesis reads the SystemVerilog through slang. The flow bench (`flow`) runs it in its run folder and then times the routed database with the flow's parasitics in OpenSTA, once with each corner's Liberty, with flow/encoder.sdc read again so that the 5% early and late derate applies (the flow's own write_sdc drops the derate). The comparator outputs get input delays from flow/input_delays.tcl, which `make delays` (benches/delays.py) writes from the hold bench's comparator output delays at the three corners, counted from the rising edge of CLKI; the encoder captures them on the falling edge 25 ns later.
 
-| Corner of the hold bench (`make delays`, commit 42a7adc's circuits) | Least output delay | Greatest output delay |
+| Corner of the hold bench (`make delays`, final circuits) | Least output delay | Greatest output delay |
 |---|---|---|
 | ss_cold | 1.864 ns | 3.788 ns |
 | tt | 1.261 ns | 3.071 ns |
