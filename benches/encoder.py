@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -146,6 +147,8 @@ def main():
     except BenchError as error:
         sys.exit(f"encoder bench: {error}")
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"encoder bench: {used.ru_utime + used.ru_stime:.0f} s of CPU in its tools", file=sys.stderr)
     print(f"failures = {bench['failures']}")
     print(f"checks = {bench['checks']}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")

@@ -87,7 +87,7 @@ Second review
      - The comparators start to track on the falling edge on which the encoder captures them, and a plain NAND latch follows the tracking latch, so a late encoder clock mixes old and new bits.
      - serious
      - The NAND latch is set and reset only while CLK is high, so Q holds through the whole track phase.
-     - ``hold`` at every corner, 32 conversions at reltol 1e-4, counts comparator outputs that move while CLK is low: none (row track_hold). The constraint of the encoder inputs in the flow is not built yet.
+     - ``hold`` at every corner, 32 conversions at reltol 1e-4, counts comparator outputs that move while CLK is low: none (row track_hold). The same bench measures the comparators' output delays from the rising edge of CLKI (1.128 ns at least, ff_hot, and 3.788 ns at most, ss_cold, `make delays`), and the encoder's flow constrains its inputs with them (rows flow_setup_slack and flow_hold_slack).
    * - S2
      - The preamplifier area needed for offset puts several picofarads on VIN, a pole below the required bandwidth.
      - serious

@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -113,6 +114,8 @@ def main():
     except (FitError, ValueError, OSError) as error:
         sys.exit(f"model: {error}")
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: {used.ru_utime + used.ru_stime:.0f} s of CPU in ngspice and the model", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
