@@ -155,18 +155,20 @@ def comparator(folder, fine_dc, coarse_dc):
     return {"fine_track": 1e-6 * fine, "coarse_track": 1e-6 * coarse, **decision_offsets(folder)}
 
 
+def output_pole(bandwidth, stages):
+    """The transimpedance output's pole, the one that makes the node poles give the bench's own -3 dB bandwidth."""
+    rest = np.prod(1 + (bandwidth / np.asarray(stages, dtype=float)) ** 2)
+    if rest >= 2:
+        raise FitError(f"bandwidth: the node poles alone fall 3 dB below {bandwidth:.4g} MHz")
+    return bandwidth / math.sqrt(2 / rest - 1)
+
+
 def poles(folder):
     figures = simulate(ROOT / "benches/bandwidth.sp", folder)
     names = ["fold_bw_mhz", "vin_pole_mhz", "preamp_pole_mhz", "sum_pole_mhz", "cmp_pole_mhz"]
     bandwidth, *stages = needed(figures, names, "bandwidth")
     stages = np.array(stages)
-
-    # The transimpedance output is the chain's last pole; it is the one that makes the
-    # four node poles give the bench's own -3 dB bandwidth.
-    rest = np.prod(1 + (bandwidth / stages) ** 2)
-    if rest >= 2:
-        raise FitError(f"bandwidth: the node poles alone fall 3 dB below {bandwidth:.4g} MHz")
-    output = bandwidth / math.sqrt(2 / rest - 1)
+    output = output_pole(bandwidth, stages)
     return {
         "fold_bw_hz": 1e6 * bandwidth,
         "pole_vin_hz": 1e6 * stages[0],
