@@ -122,7 +122,7 @@ After the first circuit the budgets were rewritten from its measurements and rev
      - The comparator's offset target sat below its own floor once the two inputs and the latch are counted.
      - serious
      - Transimpedance input stages whose offset is the gain device's VT spread over the transimpedance, and a latch counted in the share. The static bench adds every comparator's clocked decision offset to its transitions.
-     - ``make budget`` (10 samples a group at tt, schematic cells, design notes): on the first redesign (StrongARM latch) the comparator with its latch gave 0.19 LSB against 0.14 targeted, and the interpolator's split 0.38 LSB. On the transmission-gate latch with 0.7 by 0.4 um split cascodes: comparator with its latch 0.169 LSB, interpolator 0.199, fold_core 0.171, preamplifier with averaging 0.078, the rest 0.026; converter offset sigma 1.505 mV. With the comparator's gain device doubled the comparator group gave 0.146 LSB (``make budget BLOCKS=comparator``; the other groups were not run again, their cells did not change) and the converter 1.420 mV (``static``, 20 samples at tt). With the feedback resistor raised to 50 kohm as well (the final design) the comparator group gave 0.128 LSB, inside the 0.14 LSB targeted.
+     - ``make budget`` (10 samples a group at tt, schematic cells, design notes): on the first redesign (StrongARM latch) the comparator with its latch gave 0.19 LSB against 0.14 targeted, and the interpolator's split 0.38 LSB. On the transmission-gate latch with 0.7 by 0.4 um split cascodes: comparator with its latch 0.169 LSB, interpolator 0.199, fold_core 0.171, preamplifier with averaging 0.078, the rest 0.026; converter offset sigma 1.505 mV. With the comparator's gain device doubled the comparator group gave 0.146 LSB (``make budget BLOCKS=comparator``; the other groups were not run again, their cells did not change) and the converter 1.420 mV (``static``, 20 samples at tt). With the feedback resistor raised to 50 kohm as well (the final design) the comparator group gave 0.128 LSB, inside the 0.14 LSB targeted. A whole `make budget` on the final design gave the comparator with its latch 0.127 LSB, the interpolator 0.198, fold_core 0.172, the preamplifier with averaging 0.079 and the rest 0.026, every sample without a missing code.
    * - T2
      - The summing nodes could not reach 450 MHz with the comparators' DC held.
      - serious
