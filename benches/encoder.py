@@ -89,41 +89,36 @@ def supply(path):
     raise BenchError(f"no vdd in {path} and SIGNOFF_VDD is not set")
 
 
+def build_and_run(build, command, log, names, count, work):
+    """Build a bench, run it, and read its figures; its last line must be the last of names."""
+    built = log.with_name(f"{log.stem}_build.log")
+    if run(build, built, work) != 0:
+        raise BenchError(f"the build of {log.stem} failed, see {built}")
+    status = run(command, log, work)
+    show_failures(log)
+    if status != 0:
+        raise BenchError(f"{log.stem} exited with {status}, see {log}")
+    figures = read_figures(log.read_text(), names, names[-1])
+    if figures[count] == 0:
+        raise BenchError(f"{log.stem} made no {count}")
+    return figures
+
+
 def model_bench(model, params, work):
     objects = work / "verilator"
     build = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--top-module", "encoder_bench",
              "-Mdir", str(objects), str(ROOT / "benches/encoder_bench.sv"), str(model),
              str(ROOT / "rtl/encoder.sv")]
-    if run(build, work / "verilator_build.log", work) != 0:
-        raise BenchError(f"the Verilator build failed, see {work / 'verilator_build.log'}")
-
-    log = work / "encoder_bench.log"
-    status = run([str(objects / "Vencoder_bench"), f"+params={params}", *supply(params)], log, work)
-    show_failures(log)
-    if status != 0:
-        raise BenchError(f"the model bench exited with {status}, see {log}")
-    figures = read_figures(log.read_text(), ("checks", "failures"), "failures")
-    if figures["checks"] == 0:
-        raise BenchError("the model bench made no checks")
-    return figures
+    command = [str(objects / "Vencoder_bench"), f"+params={params}", *supply(params)]
+    return build_and_run(build, command, work / "encoder_bench.log", ("checks", "failures"), "checks", work)
 
 
 def reset_test(work):
     binary = work / "encoder_reset.vvp"
     build = ["iverilog", "-g2012", "-o", str(binary), str(ROOT / "benches/encoder_reset_tb.sv"),
              str(ROOT / "rtl/encoder.sv")]
-    if run(build, work / "iverilog_build.log", work) != 0:
-        raise BenchError(f"the Icarus build failed, see {work / 'iverilog_build.log'}")
-
-    log = work / "encoder_reset.log"
-    status = run(["vvp", "-n", str(binary)], log, work)
-    show_failures(log)
-    if status != 0:
-        raise BenchError(f"the reset test exited with {status}, see {log}")
-    figures = read_figures(log.read_text(), ("samples", "reset_unknowns"), "reset_unknowns")
-    if figures["samples"] == 0:
-        raise BenchError("the reset test sampled no output")
-    return figures
+    command = ["vvp", "-n", str(binary)]
+    return build_and_run(build, command, work / "encoder_reset.log", ("samples", "reset_unknowns"), "samples", work)
 
 
 def main():

@@ -15,6 +15,12 @@ def ideal_codes(vin, bottom, top):
     return np.clip(np.floor((vin - bottom) / lsb), 0, 63).astype(int)
 
 
+def flips(wave, level):
+    """Indices of the samples at which a wave has just crossed the level."""
+    high = wave > level
+    return np.nonzero(high[1:] != high[:-1])[0] + 1
+
+
 def track_changes(path):
     """Comparator outputs that move while CLK is low, when the encoder may be capturing them."""
     table = read_table(path, ["time", "v(clk)", *COMPARATORS])
@@ -22,9 +28,8 @@ def track_changes(path):
     low = table["v(clk)"] < level
     changes = 0
     for name in COMPARATORS:
-        high = table[name] > level
-        flips = np.nonzero(high[1:] != high[:-1])[0] + 1
-        changes += int(np.count_nonzero(low[flips] & low[flips - 1]))
+        moved = flips(table[name], level)
+        changes += int(np.count_nonzero(low[moved] & low[moved - 1]))
     return changes
 
 
@@ -38,11 +43,10 @@ def output_delays(path):
     delays = []
     for name in COMPARATORS:
         wave = table[name]
-        high = wave > level
-        flips = np.nonzero(high[1:] != high[:-1])[0] + 1
-        if np.any(low[flips] & low[flips - 1]):
+        moved = flips(wave, level)
+        if np.any(low[moved] & low[moved - 1]):
             raise ValueError(f"{path}: {name} moves while CLKI is low")
-        before, after = flips - 1, flips
+        before, after = moved - 1, moved
         moments = time[before] + (level - wave[before]) * (time[after] - time[before]) / (wave[after] - wave[before])
         edge = np.searchsorted(edges, moments) - 1
         if np.any(edge < 0):

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from waves import read_table  # noqa: E402
+from waves import read_table, rising_edges  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w()#.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 SPICE_OPTIONS = "method=gear"
@@ -135,8 +135,7 @@ def decision_offsets(folder):
     table = read_table(folder / "comparator.txt", ["time", "v(clk)", "v(stair)", "v(qfine)", "v(qcoarse)"])
     time, clock = table["time"], table["v(clk)"]
     level = clock.max() / 2
-    rising = np.flatnonzero((clock[:-1] <= level) & (clock[1:] > level))
-    edges = time[rising]
+    edges = rising_edges(time, clock, level)
     edges = edges[edges + 20e-9 < time[-1]]
     drive = np.interp(edges - 1e-9, time, table["v(stair)"])
     offsets = {}

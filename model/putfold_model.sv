@@ -124,35 +124,22 @@ module putfold_model (
         return weight_a[j] * a + weight_b[j] * b;
     endfunction
 
-    function automatic real fine_dc(real v, int j);
-        return fine_input(folder(v, 1), folder(v, 0), j) - fine_track - fine_clocked;
+    // fine comparator j, or coarse-input comparator k as 8 + k (8 under, 16 over)
+    function automatic real decision_dc(real v, int which);
+        if (which < 8)
+            return fine_input(folder(v, 1), folder(v, 0), which) - fine_track - fine_clocked;
+        return coarse_input(v, which - 8, 0.0) - coarse_track - coarse_clocked;
     endfunction
 
-    function automatic real range_dc(real v, int k);
-        return coarse_input(v, k, 0.0) - coarse_track - coarse_clocked;
-    endfunction
-
-    // zero crossings by bisection, after a scan for the sign change
-    function automatic real fine_crossing(real low, real high, int j);
+    // zero crossing by bisection, between ends of opposite sign
+    function automatic real crossing(real low, real high, int which);
         real middle;
-        if ((fine_dc(low, j) > 0) == (fine_dc(high, j) > 0))
-            $fatal(1, "putfold_model: fine comparator %0d does not cross between %f and %f V", j, low, high);
+        if ((decision_dc(low, which) > 0) == (decision_dc(high, which) > 0))
+            $fatal(1, "putfold_model: comparator %0d does not cross between %f and %f V", which, low, high);
         repeat (60) begin
             middle = (low + high) / 2;
-            if ((fine_dc(middle, j) > 0) == (fine_dc(low, j) > 0)) low = middle;
-            else                                                    high = middle;
-        end
-        return (low + high) / 2;
-    endfunction
-
-    function automatic real range_crossing(real low, real high, int k);
-        real middle;
-        if ((range_dc(low, k) > 0) == (range_dc(high, k) > 0))
-            $fatal(1, "putfold_model: range comparator %0d does not cross between %f and %f V", k, low, high);
-        repeat (60) begin
-            middle = (low + high) / 2;
-            if ((range_dc(middle, k) > 0) == (range_dc(low, k) > 0)) low = middle;
-            else                                                      high = middle;
+            if ((decision_dc(middle, which) > 0) == (decision_dc(low, which) > 0)) low = middle;
+            else                                                                  high = middle;
         end
         return (low + high) / 2;
     endfunction
@@ -164,10 +151,10 @@ module putfold_model (
         lsb = (tap[21] - tap[5]) / 64.0;
         for (int k = 1; k < 64; k++) begin
             nominal = bottom + k * lsb;
-            transitions[k] = fine_crossing(nominal - 3 * lsb, nominal + 3 * lsb, k % 8);
+            transitions[k] = crossing(nominal - 3 * lsb, nominal + 3 * lsb, k % 8);
         end
-        under_threshold = range_crossing(tap[3], tap[6], 0);
-        over_threshold  = range_crossing(tap[20], tap[23], 8);
+        under_threshold = crossing(tap[3], tap[6], 8);
+        over_threshold  = crossing(tap[20], tap[23], 16);
     endtask
 
     // input-referred noise, one gaussian draw a decision, from a seeded xorshift

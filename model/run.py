@@ -95,10 +95,11 @@ def main():
                    np.column_stack([np.arange(1, 64), model, transistors, difference]),
                    fmt=["%d", "%.7f", "%.7f", "%.4f"], header="k model_v transistors_v difference_lsb")
 
+        static = dnl_inl(model, lsb=lsb)
         figures = {
             "transition_error_lsb": np.abs(difference).max(),
-            "static_dnl_lsb": dnl_inl(model, lsb=lsb).dnl_lsb,
-            "static_inl_lsb": dnl_inl(model, lsb=lsb).inl_lsb,
+            "static_dnl_lsb": static.dnl_lsb,
+            "static_inl_lsb": static.inl_lsb,
         }
         names = {"nyquist": "sndr_nyquist_db", "tone": "sndr_db", "long": "sndr_4096_db"}
         for name, samples, cycles in RECORDS:
