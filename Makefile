@@ -26,7 +26,7 @@ typ: build deps core-layout
 
 corners: build deps core-layout
 	for bench in ramp static sndr bandwidth power startup scale stability hold overrange; do \
-	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	  for corner in tt ss_cold ff_hot ff_low_hot; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
 
 mc: build deps core-layout
@@ -39,7 +39,7 @@ budget: build deps core-layout
 	$(PYTHON) benches/budget.py --samples 10 --cores $(CORES) $(BLOCKS)
 
 crossed: build deps core-layout
-	signoff sim benches/crossed.toml scale startup stability bandwidth static --out build/crossed
+	signoff sim benches/crossed.toml scale startup stability bandwidth static ramp sndr -j $(CORES) --out build/crossed
 
 model: build deps core-layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold -j 2 --out build/model

@@ -1,4 +1,4 @@
-putfold folding-current bandwidth, VIN through 200 ohm to a fine comparator input
+putfold folding-current bandwidth, stage by stage along the signal path
 
 .include $ROOT/cells/putfold.sp
 
@@ -7,79 +7,50 @@ putfold folding-current bandwidth, VIN through 200 ohm to a fine comparator inpu
 vdd vdd 0 {vdd}
 vref reftsrc 0 {reft}
 rref reftsrc reft 100
-vin vinsrc 0 dc 0.80 ac 1
+vin vinsrc 0 dc 0.68 ac 1
 rin vinsrc vin 200
 vclk clk 0 0
 
 xdut vin reft clk c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o clki vdd 0 putfold
 
-* ac probes for the stage poles, off until used
-iprobevin 0 vin dc 0 ac 0
-iprobeout 0 xdut.op13 dc 0 ac 0
-iprobesum 0 xdut.ia dc 0 ac 0
-iprobecmp 0 xdut.fp0 dc 0 ac 0
+* differential current into one fine comparator's inputs, off until the loop run
+icmpp 0 xdut.fp0 dc 0 ac 0
+icmpn xdut.fn0 0 dc 0 ac 0
 
 ain [c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dt1 dt2 dt3 dt4 dt5 dt6 dt7 du do] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 .control
-* mid scale, where fine comparator 0 crosses, read at its transimpedance outputs, which the latch decides on
+set wr_singlescale
+set wr_vecnames
+
+* path a: folder A crossing at 0.68 V, on preamplifier 7, which also drives coarse pair 1 and has the
+* longest route to the core; fine comparator 0 takes IA and IAN alone
 ac dec 40 1e5 1e10
-let middle = db(v(xdut.xfine0.outp) - v(xdut.xfine0.outn))
-let target = middle[0] - 3
-meas ac mid_bw_hz when middle = $&target fall=1
-set middle_hz = "$&mid_bw_hz"
+let source = mag(v(vinsrc))
+let node = mag(v(vin))
+let pre = mag(v(xdut.op7) - v(xdut.on7))
+let sum = mag(v(xdut.ia) - v(xdut.ian))
+let out = mag(v(xdut.xfine0.outp) - v(xdut.xfine0.outn))
+wrdata bandwidth_a.txt source node pre sum out
 
-* bottom of the range, where fine comparator 1 crosses in fold 0
-alter vin dc = 0.645
+* path b: equal-weight crossing of fine comparator 2 at 0.69 V, between preamplifiers 7 and 8
+alter vin dc = 0.69
 ac dec 40 1e5 1e10
-let low = db(v(xdut.xfine1.outp) - v(xdut.xfine1.outn))
-let target = low[0] - 3
-meas ac low_bw_hz when low = $&target fall=1
-set low_hz = "$&low_bw_hz"
+let source = mag(v(vinsrc))
+let node = mag(v(vin))
+let pre = mag(v(xdut.op8) - v(xdut.on8))
+let sum = mag(v(xdut.ib) - v(xdut.ibn))
+let out = mag(v(xdut.xfine2.outp) - v(xdut.xfine2.outn))
+wrdata bandwidth_b.txt source node pre sum out
 
-let fold_bw_mhz = 1e-6 * $middle_hz
-if $low_hz lt $middle_hz
-  let fold_bw_mhz = 1e-6 * $low_hz
-end
-echo "fold_bw_mhz = $&fold_bw_mhz"
-
-* stage poles at mid scale, each node's own resistance and capacitance from its admittance at 10 MHz
-alter vin dc = 0.80
+* transimpedance loop of fine comparator 0 at its crossing, driven by a differential input current
+alter vin dc = 0.68
 alter vin ac = 0
-alter iprobevin ac = 1
-ac lin 1 1e7 1e7
-let y = 1 / v(vin)
-let vin_cap_ff = 1e15 * imag(y) / (2 * pi * 1e7)
-let vin_pole_mhz = 1e-6 * real(y) / (2 * pi * 1e-15 * vin_cap_ff)
-echo "vin_pole_mhz = $&vin_pole_mhz"
-echo "vin_cap_ff = $&vin_cap_ff"
-
-alter iprobevin ac = 0
-alter iprobeout ac = 1
-ac lin 1 1e7 1e7
-let y = 1 / v(xdut.op13)
-let preamp_cap_ff = 1e15 * imag(y) / (2 * pi * 1e7)
-let preamp_pole_mhz = 1e-6 * real(y) / (2 * pi * 1e-15 * preamp_cap_ff)
-echo "preamp_pole_mhz = $&preamp_pole_mhz"
-echo "preamp_cap_ff = $&preamp_cap_ff"
-
-alter iprobeout ac = 0
-alter iprobesum ac = 1
-ac lin 1 1e7 1e7
-let y = 1 / v(xdut.ia)
-let sum_cap_ff = 1e15 * imag(y) / (2 * pi * 1e7)
-let sum_pole_mhz = 1e-6 * real(y) / (2 * pi * 1e-15 * sum_cap_ff)
-echo "sum_pole_mhz = $&sum_pole_mhz"
-echo "sum_cap_ff = $&sum_cap_ff"
-
-alter iprobesum ac = 0
-alter iprobecmp ac = 1
-ac lin 1 1e7 1e7
-let y = 1 / v(xdut.fp0)
-let cmp_cap_ff = 1e15 * imag(y) / (2 * pi * 1e7)
-let cmp_pole_mhz = 1e-6 * real(y) / (2 * pi * 1e-15 * cmp_cap_ff)
-echo "cmp_pole_mhz = $&cmp_pole_mhz"
-echo "cmp_cap_ff = $&cmp_cap_ff"
+alter icmpp ac = 1
+alter icmpn ac = 1
+ac dec 40 1e5 1e10
+let gain = mag(v(xdut.xfine0.outp) - v(xdut.xfine0.outn))
+wrdata bandwidth_loop.txt gain
 .endc
 .end

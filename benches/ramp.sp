@@ -9,7 +9,10 @@ putfold ramp, 128 conversions from 0.6375 to 0.9625 V
 .param vfirst=0.6375
 .param vlast=0.9625
 
-vin vinsrc 0 pwl(0 {vfirst} {start} {vfirst} {start+(conversions-1)*period} {vlast} {start+(conversions+2)*period} {vlast})
+* the ramp passes vfirst at the first sampling edge after reset and is already moving before it,
+* because the converter samples a few ns ahead of its clock edge
+.param slope={(vlast-vfirst)/((conversions-1)*period)}
+vin vinsrc 0 pwl(0 {vfirst-(start-period)*slope} {start-period+(conversions-1)*period} {vlast} {start+(conversions+2)*period} {vlast})
 
 .include converter.sp
 

@@ -9,7 +9,9 @@ putfold sndr, coherent 128-point record at -0.5 dBFS
 .param amplitude=0.151
 .param centre=0.8025
 
-vin vinsrc 0 sin({centre} {amplitude} {fin} {start})
+* The converter samples its input a few ns before each clock edge, so the sine runs from time zero,
+* well ahead of the first sampling edge; the record stays coherent.
+vin vinsrc 0 sin({centre} {amplitude} {fin} 0)
 
 .include converter.sp
 

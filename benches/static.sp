@@ -20,9 +20,12 @@ ain [c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dc0 dc1 dc2 dc3 dc4 dc5 
 * the bridges would otherwise force trtol down to 1 in the clocked run
 .option xtrtol=7
 
-* offset injection at every comparator input, in uA of drive: positive adds current to INP, negative to INN
-* Only current is added, never drawn, so an input that carries a few uA is not starved. The two sides
-* differ by exactly the drive, and the smooth corner at zero drive keeps the time step out of trouble.
+* offset drive at every comparator input, in uA: half is added to INP and half drawn from INN
+* The sum of a comparator's two input currents is the same at every input level (each folder's two
+* summing nodes, and each coarse pair's two outputs, carry a fixed total), so a drive that balances
+* the inputs at 0.80 V leaves both at exactly the currents of the comparator's own crossing. An
+* injection that only adds current lifted the input common mode by up to 2.5 uA and moved the latch's
+* track level by 40 to 125 mV (design notes, clocked offset read off its own crossing).
 vsweep sweep 0 0
 * vshift moves the whole staircase by a quarter step for the one retry below
 vshift stair stairgrid dc 0
@@ -34,8 +37,8 @@ vstair stairgrid 0 dc 0 pwl(0 -0.55 105n -0.55 106n -0.45 155n -0.45 156n -0.35 
 + 456n 0.25 505n 0.25 506n 0.35 555n 0.35 556n 0.45 605n 0.45 606n 0.55)
 .subckt inject inp inn sweep stair
 voffset offset 0 0
-bp 0 inp i = 0.5e-6 * (v(sweep) + v(stair) + v(offset) + sqrt((v(sweep) + v(stair) + v(offset))^2 + 0.01))
-bn 0 inn i = 0.5e-6 * (-v(sweep) - v(stair) - v(offset) + sqrt((v(sweep) + v(stair) + v(offset))^2 + 0.01))
+bp 0 inp i = 0.5e-6 * (v(sweep) + v(stair) + v(offset))
+bn inn 0 i = 0.5e-6 * (v(sweep) + v(stair) + v(offset))
 .ends inject
 xinjfine0 xdut.fp0 xdut.fn0 sweep stair inject
 xinjfine1 xdut.fp1 xdut.fn1 sweep stair inject
@@ -84,9 +87,9 @@ let top = v(xdut.tap21)
 wrdata static.txt fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 under over bottom top
 
 * track balance of every comparator in drive, at mid scale
-* A comparator that never balances within 30 uA fails its meas, which voids the run.
+* A comparator that never balances within 8 uA fails its meas, which voids the run.
 alter vin dc = 0.80
-dc vsweep -30 30 0.5
+dc vsweep -8 8 0.25
 meas dc balfine0 when v(xdut.xfine0.outp)=v(xdut.xfine0.outn)
 meas dc balfine1 when v(xdut.xfine1.outp)=v(xdut.xfine1.outn)
 meas dc balfine2 when v(xdut.xfine2.outp)=v(xdut.xfine2.outn)

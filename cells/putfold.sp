@@ -126,4 +126,69 @@ xwqt6 T6 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
 xwqt7 T7 VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
 xwqu U VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
 xwqo O VSS cap_cmim w=3.65u l=3.65u  $ as xwqc0
+
+* estimated wire loads of the nodes between the preamplifiers and the core, which is placed in tap
+* order with each preamplifier over its folding pair; a preamplifier that drives a coarse or range pair
+* has a second branch to it
+xwop0 OP0 VSS cap_cmim w=1.63u l=1.63u  $ 20 um, to its folding pair
+xwon0 ON0 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop1 OP1 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon1 ON1 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop2 OP2 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon2 ON2 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop3 OP3 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon3 ON3 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop4 OP4 VSS cap_cmim w=2.31u l=2.31u  $ 40 um, to its folding pair and its coarse or range pair
+xwon4 ON4 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop5 OP5 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon5 ON5 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop6 OP6 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon6 ON6 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop7 OP7 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon7 ON7 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop8 OP8 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon8 ON8 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop9 OP9 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon9 ON9 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop10 OP10 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon10 ON10 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop11 OP11 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon11 ON11 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop12 OP12 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon12 ON12 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop13 OP13 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon13 ON13 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop14 OP14 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon14 ON14 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop15 OP15 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon15 ON15 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop16 OP16 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon16 ON16 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop17 OP17 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon17 ON17 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop18 OP18 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon18 ON18 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop19 OP19 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon19 ON19 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop20 OP20 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon20 ON20 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop21 OP21 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon21 ON21 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop22 OP22 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwon22 ON22 VSS cap_cmim w=2.31u l=2.31u  $ as xwop4
+xwop23 OP23 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon23 ON23 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop24 OP24 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon24 ON24 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwop25 OP25 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+xwon25 ON25 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
+
+* estimated wire loads of the summing nodes and bias lines
+xwia IA VSS cap_cmim w=6.32u l=6.32u  $ 300 um, the summing line along the core and on to the interpolator
+xwian IAN VSS cap_cmim w=6.32u l=6.32u  $ as xwia
+xwib IB VSS cap_cmim w=6.32u l=6.32u  $ as xwia
+xwibn IBN VSS cap_cmim w=6.32u l=6.32u  $ as xwia
+xwnbias NBIAS VSS cap_cmim w=10.3u l=10.3u  $ 800 um along the preamplifiers, the core and the comparators
+xwpbias PBIAS VSS cap_cmim w=5.16u l=5.16u  $ 200 um along the coarse and range pairs
+xwpcas PCAS VSS cap_cmim w=6.32u l=6.32u  $ 300 um along the interpolator and the coarse and range pairs
 .ends putfold

@@ -721,29 +721,30 @@ At {fin / 1e6:.5f} MHz and tt the model gives {tone:.2f} dB against the transist
     # bandwidth
 
     def bandwidth(self):
-        names = [("fold_bw_mhz", "folding-current bandwidth (MHz)"),
-                 ("vin_pole_mhz", "VIN pole (MHz)"), ("vin_cap_ff", "VIN capacitance (fF)"),
-                 ("preamp_pole_mhz", "preamplifier output pole (MHz)"),
-                 ("preamp_cap_ff", "preamplifier output capacitance (fF)"),
-                 ("sum_pole_mhz", "summing-node pole (MHz)"), ("sum_cap_ff", "summing-node capacitance (fF)"),
-                 ("cmp_pole_mhz", "comparator input pole (MHz)"),
-                 ("cmp_cap_ff", "comparator input capacitance (fF)")]
+        names = [("fold_bw_mhz", "folding-current bandwidth, lower of the two paths (MHz)"),
+                 ("vin_a_mhz", "VIN node (MHz)"), ("preamp_a_mhz", "preamplifier output (MHz)"),
+                 ("summing_a_mhz", "summing node (MHz)"),
+                 ("comparator_a_mhz", "comparator input and transimpedance output (MHz)"),
+                 ("chain_a_mhz", "folder A crossing, whole chain (MHz)"),
+                 ("chain_b_mhz", "equal-weight crossing, whole chain (MHz)"),
+                 ("loop_natural_mhz", "transimpedance loop, natural frequency (MHz)"),
+                 ("loop_damping", "transimpedance loop, damping")]
         logs = {corner: read_figures(self.run_file("bandwidth", corner, "run.log")) for corner in CORNERS}
         rows = [[label] + [f"{figure(logs[corner], name, f'bandwidth/{corner}/run.log'):.4g}" for corner in CORNERS]
                 for name, label in names]
         poles = []
         for corner in MODEL_CORNERS:
             params = read_params(self.model_file(corner, "model_params.txt"))
-            if "pole_tia_hz" not in params:
-                raise DatasheetError(f"{self.model_file(corner, 'model_params.txt')} has no pole_tia_hz")
-            poles.append(f"{params['pole_tia_hz'] / 1e6:.1f} MHz at {corner}")
+            if "pole_cmp_hz" not in params:
+                raise DatasheetError(f"{self.model_file(corner, 'model_params.txt')} has no pole_cmp_hz")
+            poles.append(f"{params['pole_cmp_hz'] / 1e6:.1f} MHz at {corner}")
         self.add(f"""
 ## Folding bandwidth
 
-The bandwidth bench of the sign-off run (spec/bandwidth/CORNER/run.log) drives VIN through 200 ohm and reads the folding current at a fine comparator input at a crossing, on the schematic with the extracted core. Each stage's pole and node capacitance is printed by the same run.
+The bandwidth bench of the sign-off run (spec/bandwidth/CORNER/run.log) drives VIN through 200 ohm and reads the folding current at a fine comparator's transimpedance outputs, which the latch decides on; that is stricter than the comparator input that the specification names. It reads two paths, a folder A crossing on preamplifier 7, which also drives a coarse pair, and the equal-weight crossing of fine comparator 2, and judges the lower. Each stage is the ratio of its node's signal to the one before in the same AC run (path A below). The transimpedance loop's natural frequency and damping come from a second-order fit to its response to a differential input current.
 """)
         self.add(markdown_table(["Figure"] + CORNERS, rows))
-        self.add(f"The model's fitted transimpedance pole (pole_tia_hz in model_params.txt) is {' and '.join(poles)}.")
+        self.add(f"The model carries the comparator stage as two equal poles (pole_cmp_hz in model_params.txt), fitted to {' and '.join(poles)}.")
 
     # power
 

@@ -154,27 +154,28 @@ def comparator(folder, fine_dc, coarse_dc):
     return {"fine_track": 1e-6 * fine, "coarse_track": 1e-6 * coarse, **decision_offsets(folder)}
 
 
-def output_pole(bandwidth, stages):
-    """The transimpedance output's pole, the one that makes the node poles give the bench's own -3 dB bandwidth."""
+def comparator_pole(bandwidth, stages):
+    """The pole, carried twice, that stands for the comparator's input and transimpedance output: one
+    closed loop, so the two are set equal, at the value that makes all five poles give the bench's
+    own -3 dB bandwidth."""
     rest = np.prod(1 + (bandwidth / np.asarray(stages, dtype=float)) ** 2)
     if rest >= 2:
-        raise FitError(f"bandwidth: the node poles alone fall 3 dB below {bandwidth:.4g} MHz")
-    return bandwidth / math.sqrt(2 / rest - 1)
+        raise FitError(f"bandwidth: the stages before the comparator alone fall 3 dB below {bandwidth:.4g} MHz")
+    return bandwidth / math.sqrt(math.sqrt(2 / rest) - 1)
 
 
 def poles(folder):
     figures = simulate(ROOT / "benches/bandwidth.sp", folder)
-    names = ["fold_bw_mhz", "vin_pole_mhz", "preamp_pole_mhz", "sum_pole_mhz", "cmp_pole_mhz"]
+    names = ["chain_a_mhz", "vin_a_mhz", "preamp_a_mhz", "summing_a_mhz"]
     bandwidth, *stages = needed(figures, names, "bandwidth")
-    stages = np.array(stages)
-    output = output_pole(bandwidth, stages)
+    loop = comparator_pole(bandwidth, stages)
     return {
         "fold_bw_hz": 1e6 * bandwidth,
         "pole_vin_hz": 1e6 * stages[0],
         "pole_preamp_hz": 1e6 * stages[1],
         "pole_sum_hz": 1e6 * stages[2],
-        "pole_cmp_hz": 1e6 * stages[3],
-        "pole_tia_hz": 1e6 * output,
+        "pole_cmp_hz": 1e6 * loop,
+        "pole_tia_hz": 1e6 * loop,
     }
 
 

@@ -111,7 +111,7 @@ def main():
         figures["density_inl_lsb"] = density.inl_lsb
         figures["noise_uvrms"] = 1e6 * params["noise_vrms"]
         figures["tanh_scale_mv"] = 1e3 * params["pair_scale"]
-        figures["tia_pole_mhz"] = 1e-6 * params["pole_tia_hz"]
+        figures["comparator_pole_mhz"] = 1e-6 * params["pole_cmp_hz"]
     except (FitError, ValueError, OSError) as error:
         sys.exit(f"model: {error}")
 

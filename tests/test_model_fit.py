@@ -78,13 +78,13 @@ def test_a_missing_or_garbled_record_fails(tmp_path, text):
         fit.decision_offsets(tmp_path)
 
 
-def test_output_pole_gives_the_bench_bandwidth():
-    stages = np.array([290.8, 297.4, 204.5, 2755.0])
-    output = fit.output_pole(100.4, stages)
-    assert np.prod(1 + (100.4 / np.append(stages, output)) ** 2) == pytest.approx(2.0, rel=1e-9)
-    assert 150 < output < 250
+def test_comparator_pole_gives_the_bench_bandwidth():
+    stages = np.array([324.9, 187.3, 132.5])
+    loop = fit.comparator_pole(78.43, stages)
+    assert np.prod(1 + (78.43 / np.append(stages, [loop, loop])) ** 2) == pytest.approx(2.0, rel=1e-9)
+    assert 150 < loop < 400
 
 
-def test_output_pole_refuses_node_poles_that_are_already_too_slow():
+def test_comparator_pole_refuses_stages_that_are_already_too_slow():
     with pytest.raises(fit.FitError, match="fall 3 dB"):
-        fit.output_pole(200.0, [290.8, 297.4, 204.5, 2755.0])
+        fit.comparator_pole(120.0, [324.9, 187.3, 132.5])

@@ -296,3 +296,27 @@ Symptom: in the clean-clone CI run of commit ec91b80, static sample 14 of the 20
 Cause: two neighbouring transitions come from two different fine comparators, so their offsets (0.37 LSB of sigma in that sample) can reverse the pair once in a while; a reversal by more than the code width removes the code. The specification judges missing codes and DNL at the corners without mismatch, and INL over the 20 samples, so no row is missed.
 
 Fix: none yet. It is stated in the datasheet. A lower offset sigma is the lever, as for the INL stretch row.
+
+## First conversion of the sndr record
+
+Symptom: the sndr bench gave 35.08 to 35.33 dB at 2.34375 MHz over the three corners in the clean-clone run of commit 9f7f689, and `signoff sim` of the same bench at tt gave 29.1 dB at 9.84375 MHz, while the codes after the first lay within 0.30 to 0.33 LSB rms of a fitted sine (0.28 to 0.30 LSB for an ideal quantizer of the same sine).
+
+Cause: the sine started at the first sampling edge, and the converter samples about 4.8 ns before its clock edge (tt), so the first of the 128 codes saw the DC level before the sine (code 32 in every record), 2 to 7.6 LSB off the sine. On that design, the same decks with the sine started at t = 0 gave 36.25 dB at 2.34375 MHz and 35.87 dB at 9.84375 MHz at tt, and 37.43 dB at 9.84375 MHz at ss_cold.
+
+Fix: the sndr bench's sine runs from t = 0, 50 ns ahead of the first sampling edge after reset; the record stays coherent. The ramp, hold and overrange ramps pass their first level at the first sampling edge and are already moving before it, so every conversion sees the ramp.
+
+## Clocked offset read off its own crossing
+
+Symptom: the static bench found every comparator's clocked decision offset with VIN at 0.80 V, where 14 of the 17 comparators are not on a crossing. Their inputs were balanced by current that was only ever added, which lifted the input common mode by about 0.8 uA (fine comparator 4 at ss_cold) to 2.5 uA (the range comparators) and moved the latch's track level by 40 to 125 mV, so the offsets fed to the INL and offset sigma rows were taken at a track level the comparator never sees at its own transitions.
+
+Cause: the sum of a comparator's two input currents does not change with VIN (each folder's two summing nodes, and each coarse pair's two outputs, carry a fixed total), but an add-only drive raises that sum by the drive.
+
+Fix: the drive adds half to one input and draws half from the other, so a balanced comparator carries exactly the input currents of its own crossing, whatever VIN is. A clocked run with VIN on each comparator's own crossing would need 16 staircases in place of one, about 14 times the clocked run's 3 minutes at tt. At tt on the nominal die the transitions moved by at most 61 uV and the largest clocked shift went from 0.0216 to 0.0241 LSB (`signoff sim signoff/putfold.toml static --corner tt --samples 0`, schematic cells with the landed fold_core extracted, before and after).
+
+## Stage poles from single-node admittance
+
+Symptom: the bandwidth bench printed each node's pole from its admittance at 10 MHz (VIN 313, preamplifier output 274, summing node 141 MHz at ss_cold) while the chain reached 78 MHz, and the comparator input read 1689 MHz.
+
+Cause: the averaging resistors couple each preamplifier output to its neighbours, and the comparator input is the virtual ground of its transimpedance loop, so a node's own admittance is not its stage's response.
+
+Fix: the bench takes each stage as the ratio of its node's signal to the one before in one AC run of the whole chain (VIN node 325, preamplifier output 187, summing node 132, comparator input and transimpedance output 127 MHz, chain 78.4 MHz at ss_cold on the landed design), and fits the transimpedance loop's natural frequency and damping to its response to a differential input current (133 MHz and 0.72).
