@@ -5,7 +5,7 @@ import numpy as np
 
 from waves import read_table, run_file
 
-STAGES = [("vin", "source", "node"), ("preamp", "node", "pre"), ("summing", "pre", "sum"), ("comparator", "sum", "out")]
+STAGES = [("vin", "source", "node"), ("preamp", "node", "pre"), ("summing", "pre", "split"), ("comparator", "split", "out")]
 LIMIT = 160e6
 
 
@@ -45,8 +45,15 @@ def second_order(frequency, gain):
 
 
 def path_figures(name):
-    table = read_table(run_file(f"bandwidth_{name}.txt"), ["frequency", "source", "node", "pre", "sum", "out"])
+    """Stage figures of one path. The split's current is the transimpedance output over the loop's own
+    response to an input current, because the summing node is held by its booster and its voltage is
+    no longer the signal."""
+    table = read_table(run_file(f"bandwidth_{name}.txt"), ["frequency", "source", "node", "pre", "out"])
+    loop = read_table(run_file(f"bandwidth_loop_{name}.txt"), ["frequency", "loop"])
     frequency = table["frequency"]
+    if not np.array_equal(frequency, loop["frequency"]):
+        raise ValueError(f"path {name}: the loop run has other frequencies than the chain run")
+    table["split"] = table["out"] / loop["loop"]
     figures = {}
     for stage, before, after in STAGES:
         ratio = table[after] / table[before]
@@ -55,20 +62,20 @@ def path_figures(name):
     whole = table["out"] / table["source"]
     figures[f"chain_{name}_mhz"] = 1e-6 * corner_frequency(frequency, whole)
     figures[f"chain_{name}_loss_db"] = loss_at(frequency, whole, LIMIT)
+    natural, damping = second_order(frequency, loop["loop"])
+    figures[f"loop_{name}_natural_mhz"] = 1e-6 * natural
+    figures[f"loop_{name}_damping"] = damping
     return figures
 
 
 def main():
     try:
         figures = {**path_figures("a"), **path_figures("b")}
-        loop = read_table(run_file("bandwidth_loop.txt"), ["frequency", "gain"])
-        natural, damping = second_order(loop["frequency"], loop["gain"])
     except ValueError as error:
         sys.exit(f"bandwidth: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"loop_natural_mhz = {1e-6 * natural:.4g}")
-    print(f"loop_damping = {damping:.4g}")
+    print(f"loop_natural_mhz = {min(figures['loop_a_natural_mhz'], figures['loop_b_natural_mhz']):.4g}")
     print(f"fold_bw_mhz = {min(figures['chain_a_mhz'], figures['chain_b_mhz']):.4f}")
 
 

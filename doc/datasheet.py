@@ -727,8 +727,8 @@ At {fin / 1e6:.5f} MHz and tt the model gives {tone:.2f} dB against the transist
                  ("comparator_a_mhz", "comparator input and transimpedance output (MHz)"),
                  ("chain_a_mhz", "folder A crossing, whole chain (MHz)"),
                  ("chain_b_mhz", "equal-weight crossing, whole chain (MHz)"),
-                 ("loop_natural_mhz", "transimpedance loop, natural frequency (MHz)"),
-                 ("loop_damping", "transimpedance loop, damping")]
+                 ("loop_a_natural_mhz", "transimpedance loop, natural frequency (MHz)"),
+                 ("loop_a_damping", "transimpedance loop, damping")]
         logs = {corner: read_figures(self.run_file("bandwidth", corner, "run.log")) for corner in CORNERS}
         rows = [[label] + [f"{figure(logs[corner], name, f'bandwidth/{corner}/run.log'):.4g}" for corner in CORNERS]
                 for name, label in names]
