@@ -87,26 +87,28 @@ let top = v(xdut.tap21)
 wrdata static.txt fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 under over bottom top
 
 * track balance of every comparator in drive, at mid scale
-* A comparator that never balances within 8 uA fails its meas, which voids the run.
+* The balance is the rising crossing of outp - outn along the drive. Far out on either side the
+* drive starves the input it draws from, and the outputs fold back across each other there. A
+* comparator that never balances within 6.5 uA fails its meas, which voids the run.
 alter vin dc = 0.80
-dc vsweep -8 8 0.25
-meas dc balfine0 when v(xdut.xfine0.outp)=v(xdut.xfine0.outn)
-meas dc balfine1 when v(xdut.xfine1.outp)=v(xdut.xfine1.outn)
-meas dc balfine2 when v(xdut.xfine2.outp)=v(xdut.xfine2.outn)
-meas dc balfine3 when v(xdut.xfine3.outp)=v(xdut.xfine3.outn)
-meas dc balfine4 when v(xdut.xfine4.outp)=v(xdut.xfine4.outn)
-meas dc balfine5 when v(xdut.xfine5.outp)=v(xdut.xfine5.outn)
-meas dc balfine6 when v(xdut.xfine6.outp)=v(xdut.xfine6.outn)
-meas dc balfine7 when v(xdut.xfine7.outp)=v(xdut.xfine7.outn)
-meas dc balcoarse1 when v(xdut.xcoarsecmp1.outp)=v(xdut.xcoarsecmp1.outn)
-meas dc balcoarse2 when v(xdut.xcoarsecmp2.outp)=v(xdut.xcoarsecmp2.outn)
-meas dc balcoarse3 when v(xdut.xcoarsecmp3.outp)=v(xdut.xcoarsecmp3.outn)
-meas dc balcoarse4 when v(xdut.xcoarsecmp4.outp)=v(xdut.xcoarsecmp4.outn)
-meas dc balcoarse5 when v(xdut.xcoarsecmp5.outp)=v(xdut.xcoarsecmp5.outn)
-meas dc balcoarse6 when v(xdut.xcoarsecmp6.outp)=v(xdut.xcoarsecmp6.outn)
-meas dc balcoarse7 when v(xdut.xcoarsecmp7.outp)=v(xdut.xcoarsecmp7.outn)
-meas dc balunder when v(xdut.xundercmp.outp)=v(xdut.xundercmp.outn)
-meas dc balover when v(xdut.xovercmp.outp)=v(xdut.xovercmp.outn)
+dc vsweep -6.5 6.5 0.25
+meas dc balfine0 when v(xdut.xfine0.outp)=v(xdut.xfine0.outn) rise=1
+meas dc balfine1 when v(xdut.xfine1.outp)=v(xdut.xfine1.outn) rise=1
+meas dc balfine2 when v(xdut.xfine2.outp)=v(xdut.xfine2.outn) rise=1
+meas dc balfine3 when v(xdut.xfine3.outp)=v(xdut.xfine3.outn) rise=1
+meas dc balfine4 when v(xdut.xfine4.outp)=v(xdut.xfine4.outn) rise=1
+meas dc balfine5 when v(xdut.xfine5.outp)=v(xdut.xfine5.outn) rise=1
+meas dc balfine6 when v(xdut.xfine6.outp)=v(xdut.xfine6.outn) rise=1
+meas dc balfine7 when v(xdut.xfine7.outp)=v(xdut.xfine7.outn) rise=1
+meas dc balcoarse1 when v(xdut.xcoarsecmp1.outp)=v(xdut.xcoarsecmp1.outn) rise=1
+meas dc balcoarse2 when v(xdut.xcoarsecmp2.outp)=v(xdut.xcoarsecmp2.outn) rise=1
+meas dc balcoarse3 when v(xdut.xcoarsecmp3.outp)=v(xdut.xcoarsecmp3.outn) rise=1
+meas dc balcoarse4 when v(xdut.xcoarsecmp4.outp)=v(xdut.xcoarsecmp4.outn) rise=1
+meas dc balcoarse5 when v(xdut.xcoarsecmp5.outp)=v(xdut.xcoarsecmp5.outn) rise=1
+meas dc balcoarse6 when v(xdut.xcoarsecmp6.outp)=v(xdut.xcoarsecmp6.outn) rise=1
+meas dc balcoarse7 when v(xdut.xcoarsecmp7.outp)=v(xdut.xcoarsecmp7.outn) rise=1
+meas dc balunder when v(xdut.xundercmp.outp)=v(xdut.xundercmp.outn) rise=1
+meas dc balover when v(xdut.xovercmp.outp)=v(xdut.xovercmp.outn) rise=1
 alter vsweep dc = 0
 alter @v.xinjfine0.voffset[dc] = balfine0
 alter @v.xinjfine1.voffset[dc] = balfine1

@@ -320,3 +320,11 @@ Symptom: the bandwidth bench printed each node's pole from its admittance at 10 
 Cause: the averaging resistors couple each preamplifier output to its neighbours, and the comparator input is the virtual ground of its transimpedance loop, so a node's own admittance is not its stage's response.
 
 Fix: the bench takes each stage as the ratio of its node's signal to the one before in one AC run of the whole chain (VIN node 325, preamplifier output 187, summing node 132, comparator input and transimpedance output 127 MHz, chain 78.4 MHz at ss_cold on the landed design), and fits the transimpedance loop's natural frequency and damping to its response to a differential input current (133 MHz and 0.72).
+
+## Balance found where a drawn input starves
+
+Symptom: with the smaller coarse pairs and coarse comparators, the static bench's balance sweep gave -7.7 uA for coarse comparator 4, which balances at 0.80 V, and -5.2 uA for comparators 5 to 7, and the clocked run then found no crossing of their track outputs.
+
+Cause: the drive draws half its value from one input. Near the ends of the sweep the input it draws from starves, its stage's output folds back, and the two outputs cross again there, falling; the meas took the first crossing along the sweep.
+
+Fix: the balance is the rising crossing of outp - outn (rise=1) on a sweep of -6.5 to 6.5 uA, which draws at most 3.25 uA from a side. The true balance of coarse comparator 4 then read 0.014 uA (design-time deck of the merged cells at tt).
