@@ -141,6 +141,14 @@ if stopped < 0.679u
   alter vshift dc = 0.025
   tran 1n 0.68u
 end
+* a stop that the shift does not clear comes from the time step, not from one balance, so the
+* last try keeps the shift and tightens reltol, which steps through the decision
+let stopped = time[length(time) - 1]
+if stopped < 0.679u
+  echo clocked run stopped again, run once more at reltol 1e-4
+  option reltol=1e-4
+  tran 1n 0.68u
+end
 let fine0 = v(xdut.xfine0.outp) - v(xdut.xfine0.outn)
 let fine1 = v(xdut.xfine1.outp) - v(xdut.xfine1.outn)
 let fine2 = v(xdut.xfine2.outp) - v(xdut.xfine2.outn)

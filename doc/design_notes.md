@@ -328,3 +328,11 @@ Symptom: with the smaller coarse pairs and coarse comparators, the static bench'
 Cause: the drive draws half its value from one input. Near the ends of the sweep the input it draws from starves, its stage's output folds back, and the two outputs cross again there, falling; the meas took the first crossing along the sweep.
 
 Fix: the balance is the rising crossing of outp - outn (rise=1) on a sweep of -6.5 to 6.5 uA, which draws at most 3.25 uA from a side. The true balance of coarse comparator 4 then read 0.014 uA (design-time deck of the merged cells at tt).
+
+## Clocked run stopped twice at its first decision
+
+Symptom: in one sample of `make budget` (preamplifier group, sample 9), the static bench's clocked run stopped with 'timestep too small' 1.5 ns after its first rising edge, and the retry with the staircase a quarter step higher stopped at the same edge, so the sample gave no figure.
+
+Cause: the first decision is 0.55 uA from every balance, so no comparator was near metastable; the stop comes from the time step through the regeneration at the default reltol of 1e-3.
+
+Fix: a third try keeps the shifted staircase and sets reltol to 1e-4. Run on that sample's own deck, it completed, and the post script gave DNL 0.052 LSB, INL 0.215 LSB and no missing code.
