@@ -2,25 +2,34 @@ bias start-up from a 1 us and a 100 us supply ramp
 
 .include ../cells/bias.sp
 
+* instance counts of the top
+.param preamps=26 coarse_pairs=11 comparators=17
+
+* loads
+* nbias carries every gate that it feeds in the top: each preamplifier's tail and its four stacked
+* bleed units, the four stacked tail units of every coarse and range pair, the core's tail-line unit,
+* and the reference and input sink of both transimpedance stages of every comparator. pbias carries
+* the coarse and range pairs' sources and pcas every cascode finger.
+
 * fast ramp copy
-* loads: 26 preamplifier tails and the tail line's unit on nbias, with the four stacked units of
-* every coarse pair and every preamplifier's bleed and the two of the level; the coarse pairs'
-* sources on pbias; every cascode finger on pcas
 vfast vfast 0 pwl(0 0 1u {vdd})
 xfast vfast 0 nbf pbf pcf bias
 
 vsensef vfast unitf 0
 xunitf unitf nbf 0 0 sg13_lv_nmos w=8u l=2u
-xpref vfast nbf 0 0 sg13_lv_nmos w=40u l=2u ng=5 m=26
+xpref vfast nbf 0 0 sg13_lv_nmos w=40u l=2u ng=5 m={preamps}
+xbleedf vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m={4*preamps}
+xcoarsef vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m={4*coarse_pairs}
 xfoldf vfast nbf 0 0 sg13_lv_nmos w=8u l=2u
-xcoarsef vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m=150
+xreff vfast nbf 0 0 sg13_lv_nmos w=2u l=8u m={2*comparators}
+xsinkf vfast nbf 0 0 sg13_lv_nmos w=10u l=8u m={2*comparators}
 xwiref nbf 0 cap_cmim w=36u l=36u
 
-xsrcf sumf pbf vfast vfast sg13_lv_pmos w=16u l=2u ng=2 m=22
+xsrcf sumf pbf vfast vfast sg13_lv_pmos w=16u l=2u ng=2 m={2*coarse_pairs}
 xwirepf pbf 0 cap_cmim w=36u l=36u
 
 xcasf 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.4u ng=10 m=27
-xcascoarsef 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.15u ng=10 m=22
+xcascoarsef 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.15u ng=10 m={2*coarse_pairs}
 xwirecf pcf 0 cap_cmim w=18u l=18u
 
 * slow ramp copy
@@ -29,16 +38,19 @@ xslow vslow 0 nbs pbs pcs bias
 
 vsenses vslow units 0
 xunits units nbs 0 0 sg13_lv_nmos w=8u l=2u
-xpres vslow nbs 0 0 sg13_lv_nmos w=40u l=2u ng=5 m=26
+xpres vslow nbs 0 0 sg13_lv_nmos w=40u l=2u ng=5 m={preamps}
+xbleeds vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m={4*preamps}
+xcoarses vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m={4*coarse_pairs}
 xfolds vslow nbs 0 0 sg13_lv_nmos w=8u l=2u
-xcoarses vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m=150
+xrefs vslow nbs 0 0 sg13_lv_nmos w=2u l=8u m={2*comparators}
+xsinks vslow nbs 0 0 sg13_lv_nmos w=10u l=8u m={2*comparators}
 xwires nbs 0 cap_cmim w=36u l=36u
 
-xsrcs sums pbs vslow vslow sg13_lv_pmos w=16u l=2u ng=2 m=22
+xsrcs sums pbs vslow vslow sg13_lv_pmos w=16u l=2u ng=2 m={2*coarse_pairs}
 xwireps pbs 0 cap_cmim w=36u l=36u
 
 xcass 0 pcs sums vslow sg13_lv_pmos w=7u l=0.4u ng=10 m=27
-xcascoarses 0 pcs sums vslow sg13_lv_pmos w=7u l=0.15u ng=10 m=22
+xcascoarses 0 pcs sums vslow sg13_lv_pmos w=7u l=0.15u ng=10 m={2*coarse_pairs}
 xwirecs pcs 0 cap_cmim w=18u l=18u
 
 .control

@@ -1,11 +1,28 @@
 .subckt bias VDD VSS NBIAS PBIAS PCAS
 
 * beta multiplier
-xn1 core core VSS VSS sg13_lv_nmos w=8u l=2u $ one 8u finger, 5 uA core branch
-xn2 gate core tail VSS sg13_lv_nmos w=32u l=2u ng=4 $ four fingers of xn1, ratio 4 sets the gm
-xr1 tail VSS VSS rppd w=1u l=52u $ about 13.6 kohm, trimmed for 10 uA per nbias unit at tt
-xp1 core gate VDD VDD sg13_lv_pmos w=8u l=2u $ one 8u finger, pmos mirror unit
-xp2 gate gate VDD VDD sg13_lv_pmos w=8u l=2u $ matches xp1
+* Every pmos mirror device sits under a cascode and xn2 under xnc2, so the supply lands on the
+* cascodes and the core current moves about 0.6% from 1.08 to 1.32 V.
+xn1 core core VSS VSS sg13_lv_nmos w=8u l=2u $ one 8u finger, 4.4 uA core branch at tt
+xn2 ndrain core tail VSS sg13_lv_nmos w=32u l=2u ng=4 $ four fingers of xn1, ratio 4 sets the gm
+xnc2 gate ncasb ndrain VSS sg13_lv_nmos w=32u l=1u ng=4 $ as xnd2, holds xn2's drain at the core level
+xr1 tail VSS VSS rppd w=1u l=44u $ about 11.6 kohm, trimmed for 11 uA per nbias unit at tt
+xp1 pd1 gate VDD VDD sg13_lv_pmos w=8u l=2u $ one 8u finger, pmos mirror unit
+xpc1 core pcasb pd1 VDD sg13_lv_pmos w=8u l=1u $ cascode finger
+xp2 pd2 gate VDD VDD sg13_lv_pmos w=8u l=2u $ matches xp1
+xpc2 gate pcasb pd2 VDD sg13_lv_pmos w=8u l=1u $ matches xpc1
+
+* cascode gates
+* pcasb sits a long diode's vsg below VDD, which leaves the mirror devices about 0.2 V of vsd.
+* ncasb is the core level plus a cascode vgs. xp9 lifts it while kick is low, because its own
+* feed comes from the pmos mirror, which is off until xnc2 conducts.
+xnb pcasb core VSS VSS sg13_lv_nmos w=8u l=2u $ copy of xn1
+xpb pcasb pcasb VDD VDD sg13_lv_pmos w=2u l=2u $ narrow diode, 0.2 V more vsg than the cascodes
+xp5 pd5 gate VDD VDD sg13_lv_pmos w=8u l=2u $ pmos mirror unit
+xpc5 ncasb pcasb pd5 VDD sg13_lv_pmos w=8u l=1u $ cascode finger
+xnd2 ncasb ncasb nmid VSS sg13_lv_nmos w=32u l=1u ng=4 $ the nmos cascodes' current density
+xnd1 nmid nmid VSS VSS sg13_lv_nmos w=8u l=2u $ copy of xn1, sets the core level
+xp9 ncasb kick VDD VDD sg13_lv_pmos w=1u l=0.5u $ as xp8
 
 * core hold capacitors
 * without them a supply ramp couples the core on, and it then self-starts from leakage
@@ -14,11 +31,13 @@ xc2 VDD gate cap_cmim w=26u l=26u $ 1 pf, keeps the pmos gates at VDD during a r
 xc3 core VSS cap_cmim w=26u l=26u $ 1 pf, keeps the nmos gates at VSS during a ramp
 
 * nbias line
-xp3 NBIAS gate VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ four core copies, 21 uA to charge the 35 pf line
+xp3 pd3 gate VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ four core copies, 18 uA to charge the 35 pf line
+xpc3 NBIAS pcasb pd3 VDD sg13_lv_pmos w=32u l=1u ng=4 $ four cascode fingers
 xn3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ two 8u/2u units, same finger as the tails
 
 * pbias line
-xn4 PBIAS core VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ two core copies, 13 uA with the extra vds
+xn4 nd4 core VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ two core copies
+xnc4 PBIAS ncasb nd4 VSS sg13_lv_nmos w=64u l=1u ng=8 $ eight fingers of xnd2 at twice its current
 xp4 PBIAS PBIAS VDD VDD sg13_lv_pmos w=40u l=2u ng=5 $ five 8u fingers, 1.25 units of the 32u/2u source
 
 * pcas line
