@@ -6,7 +6,7 @@
 xn1 core core VSS VSS sg13_lv_nmos w=8u l=2u $ one 8u finger, 4.4 uA core branch at tt
 xn2 ndrain core tail VSS sg13_lv_nmos w=32u l=2u ng=4 $ four fingers of xn1, ratio 4 sets the gm
 xnc2 gate ncasb ndrain VSS sg13_lv_nmos w=32u l=1u ng=4 $ as xnd2, holds xn2's drain at the core level
-xr1 tail VSS VSS rppd w=1u l=44u $ about 11.6 kohm, trimmed for 11 uA per nbias unit at tt
+xr1 tail VSS VSS rppd w=1u l=44.5u $ about 11.8 kohm, trimmed to centre the tanh scale over the corners
 xp1 pd1 gate VDD VDD sg13_lv_pmos w=8u l=2u $ one 8u finger, pmos mirror unit
 xpc1 core pcasb pd1 VDD sg13_lv_pmos w=8u l=1u $ cascode finger
 xp2 pd2 gate VDD VDD sg13_lv_pmos w=8u l=2u $ matches xp1

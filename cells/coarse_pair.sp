@@ -1,8 +1,10 @@
 .subckt coarse_pair INP INN OUTP OUTN NBIAS PBIAS PCAS VDD VSS
 
-* pair, the folding pair's device so the preamplifier load and the crossing match
-xm1 dn INP tail VSS sg13_lv_nmos w=24u l=0.5u ng=4  $ as the folding pair
-xm2 dp INN tail VSS sg13_lv_nmos w=24u l=0.5u ng=4  $ matched to xm1
+* pair
+* The encoder corrects a quarter fold (10 mV at the input), and the coarse-to-fine skew takes
+* about 3.7 mV of it, so the pair is as small as the rest allows to keep the preamplifier output light.
+xm1 dn INP tail VSS sg13_lv_nmos w=4u l=0.5u  $ 2 um2, 3.9 mV of pair sigma, 1.1 mV at the input after the preamplifier
+xm2 dp INN tail VSS sg13_lv_nmos w=4u l=0.5u  $ matched to xm1
 
 * tail
 * Four bias units in series give a quarter unit, about 2.5 uA. A full unit would
