@@ -38,7 +38,7 @@ xn3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ two 8u/2u units, same fin
 * pbias line
 xn4 nd4 core VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ two core copies
 xnc4 PBIAS ncasb nd4 VSS sg13_lv_nmos w=64u l=1u ng=8 $ eight fingers of xnd2 at twice its current
-xp4 PBIAS PBIAS VDD VDD sg13_lv_pmos w=40u l=2u ng=5 $ five 8u fingers, 1.25 units of the 32u/2u source
+xp4 PBIAS PBIAS VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ four 8u fingers, so a two-finger source takes about 5 uA of the line's 9 uA
 
 * pcas line
 * The preamplifier outputs, and so the folding pairs' tails, ride on VDD, so the summing nodes

@@ -138,6 +138,14 @@ Cause: the beta-multiplier core's current moves about 10% over that range, and t
 
 Fix: not made yet. A supply-insensitive core, or a level referred to VDD, is needed.
 
+## Bias current over the supply
+
+Symptom: the NBIAS unit current rose 10.9, 9.5 and 8.2% from 1.08 to 1.32 V at ss_cold, tt and ff_hot temperatures, and the tanh scale fell with it to 19.83 mV with ss devices at 1.32 V and 0 C, while ff devices at 1.08 V and 70 C gave 27.94 mV.
+
+Cause: the supply step landed on the drains of xn2, of the mirror device xp1 and of the NBIAS copy xp3. The core turns a mirror ratio error into a current error through the logarithm of its ratio, so a few percent of channel-length modulation became 8 to 11% of current.
+
+Fix: a PMOS cascode over every mirror device, whose gate sits a narrow diode's VSG below VDD, and an NMOS cascode over xn2 and over the PBIAS copy, whose gate is the core level plus a cascode VGS. The unit current now moves 0.62, 0.55 and 0.52% over the supply range (block deck with the line's load, unit drain at 0.45 V). The NMOS cascodes' gate line is fed from the PMOS mirror, which carries nothing in the zero state, so a second injector on the kick line lifts it until the core runs. The cascoded mirror carries less at the same resistor, and xr1 went from 52 to 44.5 um, which also centres the tanh scale over the corners.
+
 ## Drawn core
 
 Symptom: a string of failures while the fold_core script was brought up. The kit's cap_cmim generator drew 30 um where 36 um was asked; LVS reported the rppd without its EXTBlock layer; the resistor landed 0.5 um off with its end open; KLayout reported metal4 width and spacing at the summing-line risers; IA and IAN coupled by 17.9 fF.
@@ -184,6 +192,32 @@ Cause: near the top of the input range the preamplifiers' input devices have abo
 
 Fix: not found in three attempts on the loads (shared drop 1.4 to 1.95 kohm, bleed sources, side loads 25 to 29 um). A PMOS-input or clamped preamplifier is the remaining lever; the case is listed in signoff/pending.
 
+## Preamplifier stack re-centred
+
+Symptom: with fast devices at 1.08 V and 70 C and VIN at 0.95 to 0.96 V, the input devices of the preamplifiers on the 0.94 and 0.96 V taps had 0.06 to 0.11 V of vds against 0.135 V of vdsat, while a saturated preamplifier's high output left 0.16 V of room to the folding pair's limit once the summing level is raised to 0.91 V.
+
+Cause: the shared load drop (1.95 kohm, 0.11 V) lowered the input devices' drains and the high output alike, so it only moved the shortfall from one to the other, and it sat on the side that was short.
+
+Fix: the shared drop is removed and the loads and bleed sources hang from VDD. A side that is switched off then stops at VDD, because its bleed source falls to zero vsd, so the bleed share no longer lifts the high output and only helps the input devices. The margins below come from the scale bench's circuit (block deck, operating points at VIN 0.95 and 0.96 V for the input devices, VIN 0.6 and 1.0 V for the saturated output, whose margin is the summing level less the folding pair's tail less 0.12 V):
+
+| Corner | Summing level | Input device vds over vdsat | Saturated output margin |
+|---|---|---|---|
+| ss_cold | 0.873 V (present) | 0.213 V | 0.092 V |
+| tt | 0.948 V (present) | 0.245 V | 0.016 V |
+| ff_hot | 1.001 V (present) | 0.257 V | -0.066 V |
+| ff_low_hot | 0.91 V (VDD - 0.17 V) | 0.029 V | 0.062 V |
+| ff_low_hot | 0.776 V (present) | 0.029 V | -0.072 V |
+
+Static at ff_low_hot with the present summing level gave DNL 0.028 and INL 0.122 LSB (2.60 LSB before). The saturated output needs the summing level near VDD - 0.17 V at every corner, not only at ff_low_hot: at the present levels the folding pairs of saturated preamplifiers enter triode at ff_hot and ff_low_hot, and their gate capacitance loads the summing nodes (summing-node stage 135 MHz at ff_hot against 233 MHz before, whole chain 93 against 101 MHz). A larger bleed share (12.5 uA) gave 16 mV more on the input devices but lowered the gain and moved the tanh scale at ff_low_hot from 27.35 to 28.35 mV, so it was not kept.
+
+## Preamplifier output load
+
+Symptom: preamplifier output 193 MHz and VIN node 332 MHz at ss_cold (stage ratios in one AC run of the converter).
+
+Cause: at the output of a balanced preamplifier at ss_cold the input device's drain carries 26 fF of overlap and 12 fF of junction and the folding pair's gate about 49 fF before its source follows (operating-point capacitances of the kit's model), with the coarse or range pair's gate and the bleed source's drain on top. On VIN, each input of 32 um2 carries about 27 fF of gate-to-bulk capacitance and 54 fF of overlap, and the crossing preamplifiers' drain overlap is multiplied by their gain.
+
+Fix (partial): coarse and range pairs of 4 by 0.5 um (pair sigma 3.9 mV, 1.1 mV at the input behind the preamplifier's gain, inside the 6 mV that the encoder's correction leaves after the coarse-to-fine skew at 3.5 sigma), bleed sources of one 8 um finger, and input devices of 48 by 0.67 um, the same 32 um2, with loads raised from 7.4 to 7.9 kohm to keep the gain. The output reached 273 MHz and VIN 346 MHz at ss_cold, the chain 81.8 MHz (80.7 MHz in the bandwidth bench). The input device's drain (about 29 fF) and the folding pair's gate (about 33 fF effective) alone exceed the 53 fF of a 400 MHz output, so the rest must come from the core's pair size and routing. Narrower input devices at the same area lowered the gain faster than they raised the VIN pole (32 by 1 um: gain 2.84 after averaging, VIN 363 MHz).
+
 ## Regulated split cascodes
 
 Symptom: a regulated cascode on each summing node, meant to let the split carry less DC for its offset while raising the node's pole, reached 153 MHz of folding bandwidth at ss_cold in a block deck, but one of the four loops had no gain and another 26 degrees of phase margin.
@@ -225,6 +259,12 @@ Symptom: sample 8 of the group "other" in `make budget` stopped with 'timestep t
 Cause: with the kit's mismatch only in the ladder, bias, coarse pair and clock driver, all 17 comparators are alike, and the clock driver's spread put their common clocked offset on that step (0.05 uA above the balance). Seventeen latches then started from nothing at once. A looser reltol (2e-3) passed the edge; 1e-12 of rshunt did not.
 
 Fix: the static bench runs its clocked staircase once more, every step a quarter step (25 nA) higher, when the first run stops early; the record carries the applied drive, so the offsets are read on the steps that were used. That sample's deck with the retry added, run with ngspice and the bench's own post-processing outside signoff, took the retry, ran to its end and gave an offset sigma of 0.16 mV, in line with the group's other nine samples. The budget table above was not run again. Tolerances stay as they were.
+
+## Offset budget of the lighter preamplifier
+
+`python3 benches/budget.py --samples 10 --cores 2 preamp other` on the supply-insensitive bias, the preamplifier without its shared drop and the 4 um coarse pairs (schematic cells, tt) gave the preamplifier with averaging 0.085 LSB (comparator path 0.025, fold to fold 0.081, worst INL 0.32 LSB, 9 of 10 samples) and the group "other" 0.030 LSB (10 of 10, worst INL 0.14 LSB), against 0.078 and 0.026 LSB before. No sample had a missing code. The PBIAS line was brought back to its former current after this run (xp4 of four fingers), which moves only the coarse pairs' sources.
+
+Sample 9 of the preamplifier group stopped with 'timestep too small' at 101.5 ns of its clocked run, 1.5 ns after the first rising edge, and the quarter-step retry stopped at 101.7 ns. It looks like the metastable decisions above, on the first step rather than a middle one; the bench's retry does not cover it.
 
 ## Comparator gain device
 
