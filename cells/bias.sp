@@ -3,7 +3,7 @@
 * beta multiplier
 * Every pmos mirror device sits under a cascode and xn2 under xnc2, so the supply lands on the
 * cascodes and the core current moves about 0.6% from 1.08 to 1.32 V.
-xn1 core core VSS VSS sg13_lv_nmos w=8u l=2u $ one 8u finger, 4.4 uA core branch at tt
+xn1 core core VSS VSS sg13_lv_nmos w=8u l=2u $ one 8u finger, 4.3 uA core branch at tt
 xn2 ndrain core tail VSS sg13_lv_nmos w=32u l=2u ng=4 $ four fingers of xn1, ratio 4 sets the gm
 xnc2 gate ncasb ndrain VSS sg13_lv_nmos w=32u l=1u ng=4 $ as xnd2, holds xn2's drain at the core level
 xr1 tail VSS VSS rppd w=1u l=44.5u $ about 11.8 kohm, trimmed to centre the tanh scale over the corners
@@ -31,7 +31,7 @@ xc2 VDD gate cap_cmim w=26u l=26u $ 1 pf, keeps the pmos gates at VDD during a r
 xc3 core VSS cap_cmim w=26u l=26u $ 1 pf, keeps the nmos gates at VSS during a ramp
 
 * nbias line
-xp3 pd3 gate VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ four core copies, 18 uA to charge the 35 pf line
+xp3 pd3 gate VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ four core copies, 17 uA to charge the 35 pf line
 xpc3 NBIAS pcasb pd3 VDD sg13_lv_pmos w=32u l=1u ng=4 $ four cascode fingers
 xn3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ two 8u/2u units, same finger as the tails
 

@@ -7,7 +7,7 @@ xm2 OUTP INN tail VSS sg13_lv_nmos w=48u l=0.67u ng=6  $ matched to xm1
 * loads
 * The loads hang from VDD with no shared drop, so a fully switched side stops at VDD, and the
 * summing nodes must sit far enough below VDD to keep the folding pair's on device at 0.12 V of vds.
-xr1 VDD OUTN VSS rppd w=1u l=31u  $ 7.9 kohm, gain 4.0 at tt, 3.3 after the averaging network
+xr1 VDD OUTN VSS rppd w=1u l=31u  $ 7.9 kohm, gain 4.0 at tt, 3.5 after the averaging network
 xr2 VDD OUTP VSS rppd w=1u l=31u  $ matched to xr1
 
 * bleed sources
