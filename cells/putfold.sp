@@ -63,34 +63,34 @@ xfine4 FP4 FN4 CLKI CLKBI C4 CB4 NBIAS VDD VSS comparator
 xfine5 FP5 FN5 CLKI CLKBI C5 CB5 NBIAS VDD VSS comparator
 xfine6 FP6 FN6 CLKI CLKBI C6 CB6 NBIAS VDD VSS comparator
 xfine7 FP7 FN7 CLKI CLKBI C7 CB7 NBIAS VDD VSS comparator
-xcoarsecmp1 KP1 KN1 CLKI CLKBI T1 TB1 NBIAS VDD VSS comparator
-xcoarsecmp2 KP2 KN2 CLKI CLKBI T2 TB2 NBIAS VDD VSS comparator
-xcoarsecmp3 KP3 KN3 CLKI CLKBI T3 TB3 NBIAS VDD VSS comparator
-xcoarsecmp4 KP4 KN4 CLKI CLKBI T4 TB4 NBIAS VDD VSS comparator
-xcoarsecmp5 KP5 KN5 CLKI CLKBI T5 TB5 NBIAS VDD VSS comparator
-xcoarsecmp6 KP6 KN6 CLKI CLKBI T6 TB6 NBIAS VDD VSS comparator
-xcoarsecmp7 KP7 KN7 CLKI CLKBI T7 TB7 NBIAS VDD VSS comparator
-xundercmp UN UP CLKI CLKBI U UB NBIAS VDD VSS comparator
-xovercmp OVP OVN CLKI CLKBI O OB NBIAS VDD VSS comparator
+xcoarsecmp1 KP1 KN1 CLKI CLKBI T1 TB1 NBIAS VDD VSS coarse_comparator
+xcoarsecmp2 KP2 KN2 CLKI CLKBI T2 TB2 NBIAS VDD VSS coarse_comparator
+xcoarsecmp3 KP3 KN3 CLKI CLKBI T3 TB3 NBIAS VDD VSS coarse_comparator
+xcoarsecmp4 KP4 KN4 CLKI CLKBI T4 TB4 NBIAS VDD VSS coarse_comparator
+xcoarsecmp5 KP5 KN5 CLKI CLKBI T5 TB5 NBIAS VDD VSS coarse_comparator
+xcoarsecmp6 KP6 KN6 CLKI CLKBI T6 TB6 NBIAS VDD VSS coarse_comparator
+xcoarsecmp7 KP7 KN7 CLKI CLKBI T7 TB7 NBIAS VDD VSS coarse_comparator
+xundercmp UN UP CLKI CLKBI U UB NBIAS VDD VSS coarse_comparator pairs=2
+xovercmp OVP OVN CLKI CLKBI O OB NBIAS VDD VSS coarse_comparator pairs=2
 
 * estimated wire loads, 0.2 fF/um of route on the upper metals
 xwvin VIN VSS cap_cmim w=7.30u l=7.30u  $ 400 um along the 26 preamplifiers
-xwfp0 FP0 VSS cap_cmim w=3.65u l=3.65u  $ 100 um from the interpolator to a comparator
-xwfn0 FN0 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfp1 FP1 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfn1 FN1 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfp2 FP2 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfn2 FN2 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfp3 FP3 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfn3 FN3 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfp4 FP4 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfn4 FN4 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfp5 FP5 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfn5 FN5 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfp6 FP6 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfn6 FN6 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfp7 FP7 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
-xwfn7 FN7 VSS cap_cmim w=3.65u l=3.65u  $ as xwfp0
+xwfp0 FP0 VSS cap_cmim w=1.63u l=1.63u  $ 20 um from the interpolator to a comparator placed beside it
+xwfn0 FN0 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfp1 FP1 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfn1 FN1 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfp2 FP2 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfn2 FN2 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfp3 FP3 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfn3 FN3 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfp4 FP4 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfn4 FN4 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfp5 FP5 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfn5 FN5 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfp6 FP6 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfn6 FN6 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfp7 FP7 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
+xwfn7 FN7 VSS cap_cmim w=1.63u l=1.63u  $ as xwfp0
 xwkp1 KP1 VSS cap_cmim w=2.58u l=2.58u  $ 50 um from a coarse pair to its comparator
 xwkn1 KN1 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
 xwkp2 KP2 VSS cap_cmim w=2.58u l=2.58u  $ as xwkp1
