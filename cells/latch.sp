@@ -1,18 +1,18 @@
 .subckt latch INP INN CLK CLKB Q QB VDD VSS
 
 * input gates, closed while CLK is low
-xtnp a CLKB INP VSS sg13_lv_nmos w=0.5u l=0.5u  $ the long channel's lower vt passes the 0.3 to 0.5 V track level at ss and 1.08 V
+xtnp a CLKB INP VSS sg13_lv_nmos w=2u l=0.5u  $ the long channel's lower vt passes the 0.3 to 0.5 V track level at ss and 1.08 V, wide so the latch loads the output as a capacitance
 xtpp a CLK INP VDD sg13_lv_pmos w=0.3u l=0.13u  $ minimum, mostly cancels the overlap charge of xtnp
-xtnn b CLKB INN VSS sg13_lv_nmos w=0.5u l=0.5u  $ as xtnp
+xtnn b CLKB INN VSS sg13_lv_nmos w=2u l=0.5u  $ as xtnp
 xtpn b CLK INN VDD sg13_lv_pmos w=0.3u l=0.13u  $ as xtpp
 
 * regenerative loop, supplied while CLK is high
 * The loop starts from the track level, where the pmos pair is near its threshold and sets the offset.
 xhead h CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u  $ a switch, not a current limit
-xpa a b h VDD sg13_lv_pmos w=8u l=0.5u  $ 4 um2 and wide for weak inversion at the trip point, 0.08 uA of offset at the input
-xpb b a h VDD sg13_lv_pmos w=8u l=0.5u  $ matched to xpa
-xna a b f VSS sg13_lv_nmos w=1.5u l=1.5u  $ weak beside the pmos pair so its mismatch counts little, 2.25 um2 for the rest
-xnb b a f VSS sg13_lv_nmos w=1.5u l=1.5u  $ matched to xna
+xpa a b h VDD sg13_lv_pmos w=3u l=0.5u  $ 1.5 um2; its gate and the cross-coupling load the output more than any other device, so it is no larger than the offset allows
+xpb b a h VDD sg13_lv_pmos w=3u l=0.5u  $ matched to xpa
+xna a b f VSS sg13_lv_nmos w=1u l=1u  $ weak beside the pmos pair so its mismatch counts little
+xnb b a f VSS sg13_lv_nmos w=1u l=1u  $ matched to xna
 xfoot f CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ keeps the nmos pair from loading the input stages in track
 
 * set and reset, each a nand of CLK and its latch node
