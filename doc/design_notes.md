@@ -296,3 +296,43 @@ Symptom: in the clean-clone CI run of commit ec91b80, static sample 14 of the 20
 Cause: two neighbouring transitions come from two different fine comparators, so their offsets (0.37 LSB of sigma in that sample) can reverse the pair once in a while; a reversal by more than the code width removes the code. The specification judges missing codes and DNL at the corners without mismatch, and INL over the 20 samples, so no row is missed.
 
 Fix: none yet. It is stated in the datasheet. A lower offset sigma is the lever, as for the INL stretch row.
+
+## Stability bench broken on one side
+
+Symptom: the stability bench gave 67.7, 61.5 and 61.1 degrees at ss_cold, tt and ff_hot, while the same stages driven in antiphase on both sides gave 63.9, 55.2 and 54.5 degrees.
+
+Cause: the bench opened one stage at a time. The two stages share their tail, so the stage that was not driven degenerated the driven one's gain device, and the common-mode loop was never opened at all. The gate of the opened stage was also stood in for by a fixed capacitor.
+
+Fix: benches/stability.sp opens both stages of a comparator at once between the input node and the gain device's gate, and finds each loop gain by voltage and current injection (Tian's method), which needs no replica of either side. Each comparator is measured in antiphase (differential mode) and in phase (common mode), fed by its real source: a fine comparator by the split cascodes on summing nodes that carry a 20 uA remainder and 433 fF each, a coarse comparator by one coarse pair and a range comparator by two. The differential current-injection run is also the closed loop driven by its input current. Its natural frequency is read where the output's phase has fallen by 90 degrees, and its damping as the dc transimpedance over twice the transimpedance there, which is exact for a second-order response.
+
+## Transimpedance loop damped by the latch
+
+Symptom: with the current in the gain device doubled, the fine comparator's loop reached a natural frequency of 299 MHz at ss_cold, but with a damping of 1.0 and a closed-loop bandwidth of only 212 MHz.
+
+Cause: in track the transmission-gate latch loaded each transimpedance output with 39 fF in the differential mode, 24 fF of it from the cross-coupled PMOS pair, through pass gates of about 13 kohm. That branch is lossy near the loop's natural frequency and has its own pole near 320 MHz, on the path to the node that the latch decides on.
+
+Fix: pass NMOS of 2 by 0.5 um, so that the latch is a plain capacitance, a PMOS pair of 3 by 0.5 um and an NMOS pair of 1 by 1 um, and a gain device of 12 by 0.4 um, whose gate-drain overlap (0.6 fF/um) bridges the feedback resistor. With the load at 1.8 times its old current, so that the eight fine comparators draw 0.32 mW, the loop has a natural frequency of 244 MHz, a damping of 0.59 and a bandwidth of 284 MHz at ss_cold. A block deck of the comparator with ideal current drive (20 mismatch samples at tt, the same seeds for both) gave a clocked offset sigma of 90 nA with the load at twice its old current, against 101 nA for the landed comparator.
+
+## StrongARM decisions out of order
+
+Symptom: a StrongARM latch with PMOS inputs, which presents a plain 14 fF to each output in track and gave a natural frequency of 303 MHz at ss_cold, flipped 3 to 9 times along a 0.02 uA clocked staircase in half of 20 mismatch samples (block deck, tt). A first version also showed 3 mV of hysteresis.
+
+Cause: the StrongARM builds its difference during the transient, on top of a common-mode swing of a full supply, and at ngspice's default reltol of 1e-3 the time-step error on that swing is as large as the difference that 1 mV at its inputs builds. The same sample flipped once at reltol 1e-4, and a weaker tail made it worse. The hysteresis came from the NOR output latch, whose gates on set and reset gave them a load that depended on the last decision. The static bench and the model's comparator fit run at the default tolerance and stop on a second flip.
+
+Fix: not kept. The transmission-gate latch starts its regeneration from the tracked level, which the operating point gives exactly, and flipped once in every sample.
+
+## Coarse comparator starved at ss_cold
+
+Symptom: a first coarse stage with a 5.5 uA sink had 3.5 nA left in its gain device at ss_cold, with its output at 0.22 V.
+
+Cause: a coarse pair delivers 2.6 uA to each comparator input at ss_cold and 4.7 uA at ff_low_hot, and a range input twice that. The sink took more than the input gave, and the rest came out of the gain device through the feedback resistor.
+
+Fix: the sink carries about 2.8 uA for each coarse pair, the low end of that range, and a feedback resistor of 30 kohm keeps the output within 90 mV of the input up to the high end. The coarse comparator takes the number of pairs as a parameter, and its load, sink and tail scale with it.
+
+## Comparator-input probe reads a negative capacitance
+
+Symptom: with the redesigned comparator, the bandwidth bench's comparator-input probe gave cmp_cap_ff = -79.4 and cmp_pole_mhz = -187 at ss_cold, against 5.1 fF and 1689 MHz before.
+
+Cause: the probe reads the admittance of fp0 at 10 MHz, where the stronger transimpedance loop makes the input inductive. A virtual ground has no pole of its own, so the figure never meant a node pole.
+
+Fix: not made yet. model/fit.py takes cmp_pole_mhz as a pole of the model, and a negative one makes the model's filter grow, so the probe must be replaced (or the comparator input and transimpedance output fitted as the one loop they are) before the model bench is run again.
