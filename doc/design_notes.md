@@ -327,7 +327,7 @@ Symptom: a first coarse stage with a 5.5 uA sink had 3.5 nA left in its gain dev
 
 Cause: a coarse pair delivers 2.6 uA to each comparator input at ss_cold and 4.7 uA at ff_low_hot, and a range input twice that. The sink took more than the input gave, and the rest came out of the gain device through the feedback resistor.
 
-Fix: the sink carries about 2.8 uA for each coarse pair, the low end of that range, and a feedback resistor of 30 kohm keeps the output within 90 mV of the input up to the high end. The coarse comparator takes the number of pairs as a parameter, and its load, sink and tail scale with it.
+Fix: the sink carries about 2.8 uA for each coarse pair, the low end of that range, and the coarse comparator takes the number of pairs as a parameter, with its load, sink and tail scaled by it. With a feedback resistor of 30 kohm the outputs stayed within 90 mV of the inputs, but the coarse comparator's clocked offset was 0.21 uA sigma, about 2 mV at VIN and too close to the quarter fold that the encoder corrects. At 50 kohm it is 0.13 uA (block deck, 10 samples at tt), and with fast devices at 1.32 V and 70 C the outputs sit 100 mV (coarse) and 145 mV (range) below their inputs, which leaves the gain devices 0.15 V of Vds.
 
 ## Comparator-input probe reads a negative capacitance
 
