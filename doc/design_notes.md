@@ -311,7 +311,7 @@ Symptom: with the current in the gain device doubled, the fine comparator's loop
 
 Cause: in track the transmission-gate latch loaded each transimpedance output with 39 fF in the differential mode, 24 fF of it from the cross-coupled PMOS pair, through pass gates of about 13 kohm. That branch is lossy near the loop's natural frequency and has its own pole near 320 MHz, on the path to the node that the latch decides on.
 
-Fix: pass NMOS of 2 by 0.5 um, so that the latch is a plain capacitance, a PMOS pair of 3 by 0.5 um and an NMOS pair of 1 by 1 um, and a gain device of 12 by 0.4 um, whose gate-drain overlap (0.6 fF/um) bridges the feedback resistor. With the load at 1.8 times its old current, so that the eight fine comparators draw 0.32 mW, the loop has a natural frequency of 244 MHz, a damping of 0.59 and a bandwidth of 284 MHz at ss_cold. A block deck of the comparator with ideal current drive (20 mismatch samples at tt, the same seeds for both) gave a clocked offset sigma of 90 nA with the load at twice its old current, against 101 nA for the landed comparator.
+Fix: pass NMOS of 2 by 0.5 um, so that the latch is a plain capacitance, a PMOS pair of 3 by 0.5 um and an NMOS pair of 1 by 1 um, and a gain device of 12 by 0.4 um, whose gate-drain overlap (0.6 fF/um) bridges the feedback resistor. With the load at 1.8 times its old current, so that the eight fine comparators draw 0.32 mW, the loop has a natural frequency of 244 MHz, a damping of 0.59 and a bandwidth of 284 MHz at ss_cold. A block deck of the comparator with ideal current drive (20 mismatch samples at tt, the same seeds for both) gave a clocked offset sigma of 90 nA with the load at twice its old current, against 101 nA for the landed comparator. In the converter, `python3 benches/budget.py --samples 10 --cores 2 comparator` gave the comparator group (fine and coarse cells) 0.140 LSB about the line, 0.138 LSB on the comparator path, a worst INL of 0.40 LSB and no missing code, against 0.128 LSB for the landed comparator. Those are other mismatch draws, because new devices move the draw of every later one, and ten samples leave about 8% of sampling error, so the block deck's paired comparison is the firmer of the two. The offset target of 0.11 LSB is not met.
 
 ## StrongARM decisions out of order
 
