@@ -1,4 +1,4 @@
-.subckt fold_core OP0 ON0 OP1 ON1 OP2 ON2 OP3 ON3 OP4 ON4 OP5 ON5 OP6 ON6 OP7 ON7 OP8 ON8 OP9 ON9 OP10 ON10 OP11 ON11 OP12 ON12 OP13 ON13 OP14 ON14 OP15 ON15 OP16 ON16 OP17 ON17 OP18 ON18 OP19 ON19 OP20 ON20 OP21 ON21 OP22 ON22 OP23 ON23 OP24 ON24 OP25 ON25 IA IAN IB IBN NBIAS VDD VSS
+.subckt fold_core OP0 ON0 OP1 ON1 OP2 ON2 OP3 ON3 OP4 ON4 OP5 ON5 OP6 ON6 OP7 ON7 OP8 ON8 OP9 ON9 OP10 ON10 OP11 ON11 OP12 ON12 OP13 ON13 OP14 ON14 OP15 ON15 OP16 ON16 OP17 ON17 OP18 ON18 OP19 ON19 OP20 ON20 OP21 ON21 OP22 ON22 OP23 ON23 OP24 ON24 OP25 ON25 IA IAN IB IBN NBIAS PCAS LEVEL VDD VSS
 
 * folder A, pairs on taps 0.56 to 1.04 V
 xma0p IA OP1 ta0 VSS sg13_lv_nmos w=24u l=0.5u ng=4  $ 12.5 uA a side near weak inversion, 12 um2 for offset, short drains for the summing node
@@ -91,19 +91,21 @@ xcopy ntail turn VDD VDD sg13_lv_pmos w=32u l=2u ng=4  $ 1:1 copy, 12.5 uA with 
 xdiode ntail ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ two of a tail's four fingers
 
 * replica of the folders' dc
-* a replica tail sinks 12.5 uA from one source finger, so the four sources, of 15 fingers each,
-* give 7.5 tails: the 6.5 that the pairs sink and one held remainder that tracks the tail current.
-* xrs lifts the replica's drain to about 0.8 V, the summing-node level, so its vsd matches the sources'.
-xrept psrc ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ as xdiode
-xrs psrc repd VSS rppd w=1u l=60u  $ 15.6 kohm, about 0.2 V at 12.5 uA
-xrepp repd psrc VDD VDD sg13_lv_pmos w=8u l=1.6u  $ one source finger
+* Three replica source fingers carry two tail fingers, so the 44 fingers of a summing-node source
+* give 29.3 of the 26 tail fingers that its 13 pair sides sink, and the held remainder follows the
+* tails. xrepc runs at the split cascodes' current density on the same gate line, so the replica's
+* drain sits at the summing-node level and sees the sources' own vsd.
+xrept psrc ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ two tail fingers, 12.5 uA
+xrepc psrc PCAS LEVEL VDD sg13_lv_pmos w=29.4u l=0.4u ng=42  $ 42 split fingers at 0.3 uA, the split's density
+xrepp LEVEL psrc VDD VDD sg13_lv_pmos w=24u l=1.2u ng=3  $ three source fingers
 * the four sources share psrc, so it is held to VDD to keep one summing node from reaching the
 * other three through their gate-drain capacitance.
 xcs psrc VDD cap_cmim w=36u l=36u  $ 2 pf
+xcl LEVEL VDD cap_cmim w=18u l=18u  $ 0.5 pf, the reference of the summing level
 
 * summing-node dc sources
-xsia IA psrc VDD VDD sg13_lv_pmos w=120u l=1.6u ng=15  $ 15 fingers of 8 um, 190 uA at tt
-xsian IAN psrc VDD VDD sg13_lv_pmos w=120u l=1.6u ng=15  $ as xsia, matched sources
-xsib IB psrc VDD VDD sg13_lv_pmos w=120u l=1.6u ng=15  $ as xsia, matched sources
-xsibn IBN psrc VDD VDD sg13_lv_pmos w=120u l=1.6u ng=15  $ as xsia, matched sources
+xsia IA psrc VDD VDD sg13_lv_pmos w=352u l=1.2u ng=44  $ 44 fingers of 8 um, wide and short so they stay saturated under a 0.2 V drop
+xsian IAN psrc VDD VDD sg13_lv_pmos w=352u l=1.2u ng=44  $ as xsia, matched sources
+xsib IB psrc VDD VDD sg13_lv_pmos w=352u l=1.2u ng=44  $ as xsia, matched sources
+xsibn IBN psrc VDD VDD sg13_lv_pmos w=352u l=1.2u ng=44  $ as xsia, matched sources
 .ends fold_core
