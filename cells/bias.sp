@@ -26,7 +26,7 @@ xp4 PBIAS PBIAS VDD VDD sg13_lv_pmos w=40u l=2u ng=5 $ five 8u fingers, 1.25 uni
 * must too. sumlevel sits one resistor drop below VDD and pcas one cascode vsg below that. The
 * drop is fed from NBIAS, as the preamplifier tails are, so it grows with the preamplifiers'
 * common drop and with the summing-node sources' vdsat at fast and hot corners.
-xrpcas VDD sumlevel VSS rppd w=1u l=130u $ about 34 kohm, 0.18 V at tt
+xrpcas VDD sumlevel VSS rppd w=1u l=115u $ about 30 kohm, 0.16 V at tt, what the summing-node sources need at ss_cold
 xp6 sumlevel PCAS PCAS VDD sg13_lv_pmos w=9.1u l=0.4u ng=13 $ 13 interpolator fingers at 5 uA, the cascodes' current density
 xn6 PCAS NBIAS levelsink VSS sg13_lv_nmos w=8u l=2u $ two bias units in series, about 5 uA
 xn5 levelsink NBIAS VSS VSS sg13_lv_nmos w=8u l=2u $ as xn6

@@ -97,15 +97,15 @@ xdiode ntail ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ two of a tail's four 
 * drain sits at the summing-node level and sees the sources' own vsd.
 xrept psrc ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ two tail fingers, 12.5 uA
 xrepc psrc PCAS LEVEL VDD sg13_lv_pmos w=29.4u l=0.4u ng=42  $ 42 split fingers at 0.3 uA, the split's density
-xrepp LEVEL psrc VDD VDD sg13_lv_pmos w=24u l=1.2u ng=3  $ three source fingers
+xrepp LEVEL psrc VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3  $ three source fingers
 * the four sources share psrc, so it is held to VDD to keep one summing node from reaching the
 * other three through their gate-drain capacitance.
 xcs psrc VDD cap_cmim w=36u l=36u  $ 2 pf
 xcl LEVEL VDD cap_cmim w=18u l=18u  $ 0.5 pf, the reference of the summing level
 
 * summing-node dc sources
-xsia IA psrc VDD VDD sg13_lv_pmos w=352u l=1.2u ng=44  $ 44 fingers of 8 um, wide and short so they stay saturated under a 0.2 V drop
-xsian IAN psrc VDD VDD sg13_lv_pmos w=352u l=1.2u ng=44  $ as xsia, matched sources
-xsib IB psrc VDD VDD sg13_lv_pmos w=352u l=1.2u ng=44  $ as xsia, matched sources
-xsibn IBN psrc VDD VDD sg13_lv_pmos w=352u l=1.2u ng=44  $ as xsia, matched sources
+xsia IA psrc VDD VDD sg13_lv_pmos w=352u l=0.8u ng=44  $ 44 fingers of 8 um, short and wide for a low vdsat and little drain capacitance
+xsian IAN psrc VDD VDD sg13_lv_pmos w=352u l=0.8u ng=44  $ as xsia, matched sources
+xsib IB psrc VDD VDD sg13_lv_pmos w=352u l=0.8u ng=44  $ as xsia, matched sources
+xsibn IBN psrc VDD VDD sg13_lv_pmos w=352u l=0.8u ng=44  $ as xsia, matched sources
 .ends fold_core

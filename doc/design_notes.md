@@ -296,3 +296,35 @@ Symptom: in the clean-clone CI run of commit ec91b80, static sample 14 of the 20
 Cause: two neighbouring transitions come from two different fine comparators, so their offsets (0.37 LSB of sigma in that sample) can reverse the pair once in a while; a reversal by more than the code width removes the code. The specification judges missing codes and DNL at the corners without mismatch, and INL over the 20 samples, so no row is missed.
 
 Fix: none yet. It is stated in the datasheet. A lower offset sigma is the lever, as for the INL stretch row.
+
+## Replica off the summing level
+
+Symptom: the held remainder spread 11.1, 19.9 and 35.4 uA over ss_cold, tt and ff_hot.
+
+Cause: the replica source's drain sat a VSG below VDD plus a fixed resistor lift, so it had 0.40 to 0.45 V of vsd against the sources' 0.22 to 0.35 V.
+
+Fix: the replica hangs from its own cascode (xrepc), on the split's gate line and at the split's current density, so its drain (LEVEL) sits where the split puts the summing nodes. The replica's vsd now matches the sources' within 2 mV at every corner (block deck of the converter at VIN = 0.8 V), and the remainder follows the tails (next entry).
+
+## Remainder follows the tails
+
+Symptom: with the replica at the summing level, the smallest held remainder is 17.0, 23.9, 33.7 and 29.2 uA at ss_cold, tt, ff_hot and ff_low_hot (`signoff sim signoff/fold_core.toml fold_core_remainder --corner tt,ss_cold,ff_hot,ff_low_hot --schematic`), against the 18, 20, 23 and 23 uA that would hold the split's gm.
+
+Cause: the remainder is a fixed 3.3 tail fingers of the 29.3 that the sources carry, and the tails follow NBIAS, whose unit current is 8.5 uA at ss_cold and 17.3 uA at ff_hot (10.5 uA at tt).
+
+Fix: not made. A remainder held in gm needs a current that does not follow the bias core's spread over process and resistor corners; the 44th source finger was kept so that ss_cold gets 17 uA, at the cost of 4 uA more than the landed remainder at tt.
+
+## Summing level against source saturation
+
+Symptom: with the level drop cut to 26 kohm (0.17 V at ff_low_hot, summing level 0.915 V there), the summing-node sources of 29 fingers of 8 by 1.2 um had 224 and 263 uS of output conductance at tt and ss_cold, against 36 uS in the landed design, and took about a third of the pairs' signal current.
+
+Cause: the drop is NBIAS times an rppd, so it spreads from 0.11 V at ss_cold to 0.18 V at ff_low_hot, while the sources' vdss (PSP's vdss) runs from 0.12 to 0.16 V even at 44 fingers of 8 by 0.8 um. A level that meets 0.91 V at ff_low_hot puts the sources into triode at ss_cold.
+
+Fix (partial): 44 fingers of 8 by 0.8 um and a 30 kohm drop. The sources keep 0.14 to 0.24 V of vsd and 76 to 90 uS of output conductance, and the summing level is 0.868 V at ff_low_hot, 0.04 V short of 0.91 V. A level that tracks the sources' vdss, rather than a resistor drop, is the remaining lever.
+
+## Regulated split cascodes, second attempt
+
+Symptom: a folded booster of about 10 uA (symmetric NMOS pair, pbias fold sources, PMOS cascodes on PCAS, NMOS mirror) on each summing node lowered the summing stage from 210 to 54 MHz at ss_cold (block deck with the pairs driven by ideal sources, ratio of the split's output current to the drive), with its loop crossing at 30 MHz. Four times its current gave 126 MHz.
+
+Cause: the booster's unity-gain frequency, its gm over the gate line (about 100 fF, 67 split fingers and wire), was far below the summing-node pole, and above the crossing the gate line floats, so the split's gates follow their sources through Cgs and the cascodes give less conductance than with their gates held on PCAS. The pbias fold sources also sat at 0.19 V of vsd at ss_cold and left the fold branches 0.6 to 1.6 uA, whose cascodes put a pole near 30 to 200 MHz on the fold nodes.
+
+Fix: the input device carries three quarters of the tail and a 2 pF MOS capacitor holds the tail, so that device alone drives the gate line at high frequency. The fold loads are rppd resistors, whose drop follows the summing level and whose capacitance is small. At 14.6 uA a booster (tt) the loops cross at 49 to 70 MHz with 67 to 68 degrees of phase margin. The node is then a virtual ground at low frequency, so the split receives about 2 dB more of the pairs' current than with its gates on PCAS (the node's other conductances, sources and pairs, take none), and the folding bandwidth at ss_cold rose from 87 to 93 MHz. The stage still falls faster above 100 MHz than with the gates held, so the ratio's own -3 dB point is 107 MHz at ss_cold. A twofold boost at 400 MHz needs the loop to cross above the node pole, about four times the booster's current, and with the node's pole inside the loop that leaves under 45 degrees of margin.
