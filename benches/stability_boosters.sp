@@ -20,10 +20,10 @@ xfold cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm
 
 * boosters, each fed from its summing node through a loop break
 * The input gate, a few femtofarads, is left off the node side; the node keeps every other load.
-xboosta ina level ga nbias pbias pcas vdd 0 booster
-xboostan inan level gan nbias pbias pcas vdd 0 booster
-xboostb inb level gb nbias pbias pcas vdd 0 booster
-xboostbn inbn level gbn nbias pbias pcas vdd 0 booster
+xboosta ina level ga nbias pcas vdd 0 booster
+xboostan inan level gan nbias pcas vdd 0 booster
+xboostb inb level gb nbias pcas vdd 0 booster
+xboostbn inbn level gbn nbias pcas vdd 0 booster
 
 * split and the fine comparators it drives, clock held in track
 xinterp ia ian ib ibn fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 ga gan gb gbn vdd interpolator

@@ -1,4 +1,4 @@
-.subckt booster IN REF OUT NBIAS PBIAS PCAS VDD VSS
+.subckt booster IN REF OUT NBIAS PCAS VDD VSS
 
 * input pair
 * xm1 takes three quarters of the tail, and xct holds the tail at high frequency, so xm1 alone
