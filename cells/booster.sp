@@ -3,7 +3,7 @@
 * input pair
 * xm1 takes three quarters of the tail, and xct holds the tail at high frequency, so xm1 alone
 * drives the gate line there and the small reference side only sets the dc balance.
-xm1 fold IN tail VSS sg13_lv_nmos w=12u l=0.5u ng=3  $ three reference units, 7.5 uA in weak inversion
+xm1 fold IN tail VSS sg13_lv_nmos w=12u l=0.5u ng=3  $ three reference units, 8.6 uA and 200 uS at tt
 xm2 foldref REF tail VSS sg13_lv_nmos w=4u l=0.5u  $ reference unit
 xct VDD tail VDD VDD sg13_lv_pmos w=20u l=9u ng=2  $ 2 pf of gate, inverted at the tail level
 xt tail NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one bias unit, 10 uA

@@ -307,11 +307,11 @@ Fix: the replica hangs from its own cascode (xrepc), on the split's gate line an
 
 ## Remainder follows the tails
 
-Symptom: with the replica at the summing level, the smallest held remainder is 17.0, 23.9, 33.7 and 29.2 uA at ss_cold, tt, ff_hot and ff_low_hot (`signoff sim signoff/fold_core.toml fold_core_remainder --corner tt,ss_cold,ff_hot,ff_low_hot --schematic`), against the 18, 20, 23 and 23 uA that would hold the split's gm.
+Symptom: with the replica at the summing level, the smallest held remainder is 17.9, 24.9, 34.6 and 30.1 uA at ss_cold, tt, ff_hot and ff_low_hot, boosters in place (`signoff sim signoff/fold_core.toml fold_core_remainder --corner tt,ss_cold,ff_hot,ff_low_hot --schematic`), against the 18, 20, 23 and 23 uA that would hold the split's gm.
 
 Cause: the remainder is a fixed 3.3 tail fingers of the 29.3 that the sources carry, and the tails follow NBIAS, whose unit current is 8.5 uA at ss_cold and 17.3 uA at ff_hot (10.5 uA at tt).
 
-Fix: not made. A remainder held in gm needs a current that does not follow the bias core's spread over process and resistor corners; the 44th source finger was kept so that ss_cold gets 17 uA, at the cost of 4 uA more than the landed remainder at tt.
+Fix: not made. A remainder held in gm needs a current that does not follow the bias core's spread over process and resistor corners; the 44th source finger was kept so that ss_cold gets 18 uA, at the cost of about 5 uA more than the landed remainder at tt.
 
 ## Summing level against source saturation
 
