@@ -328,3 +328,11 @@ Symptom: a folded booster of about 10 uA (symmetric NMOS pair, pbias fold source
 Cause: the booster's unity-gain frequency, its gm over the gate line (about 100 fF, 67 split fingers and wire), was far below the summing-node pole, and above the crossing the gate line floats, so the split's gates follow their sources through Cgs and the cascodes give less conductance than with their gates held on PCAS. The pbias fold sources also sat at 0.19 V of vsd at ss_cold and left the fold branches 0.6 to 1.6 uA, whose cascodes put a pole near 30 to 200 MHz on the fold nodes.
 
 Fix: the input device carries three quarters of the tail and a 2 pF MOS capacitor holds the tail, so that device alone drives the gate line at high frequency. The fold loads are rppd resistors, whose drop follows the summing level and whose capacitance is small. At 14.6 uA a booster (tt) the loops cross at 49 to 70 MHz with 67 to 68 degrees of phase margin. The node is then a virtual ground at low frequency, so the split receives about 2 dB more of the pairs' current than with its gates on PCAS (the node's other conductances, sources and pairs, take none), and the folding bandwidth at ss_cold rose from 87 to 93 MHz. The stage still falls faster above 100 MHz than with the gates held, so the ratio's own -3 dB point (the split's output current over the balanced pair's drive, in the whole chain at a crossing) is 107 MHz at ss_cold against 153 MHz with the gates on PCAS. A twofold boost at 400 MHz needs the loop to cross above the node pole, about four times the booster's current, and with the node's pole inside the loop that leaves under 45 degrees of margin.
+
+## Operating point of the clocked run with boosters
+
+Symptom: in `make budget` with the kit's mismatch in fold_core and the boosters (10 samples at tt), samples 2, 6 and 10 stopped before their clocked staircase: gmin stepping and source stepping failed at the clocked run's operating point (a singular matrix reported at a ladder node), and the transient operating point then failed with 'timestep too small'. The nominal static run at tt and the DC sweeps of those samples converged.
+
+Cause: not found yet. The boosters are the new high-gain loops in that operating point, each closed through its summing node and the replica's LEVEL.
+
+Fix: not made. The static bench's 20 CI samples must be run on this design before it lands.
