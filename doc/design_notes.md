@@ -331,7 +331,7 @@ Fix: the input device carries three quarters of the tail and a 2 pF MOS capacito
 
 ## Operating point of the clocked run with boosters
 
-Symptom: in `make budget` with the kit's mismatch in fold_core and the boosters (10 samples at tt), samples 2, 6 and 10 stopped before their clocked staircase, and so did sample 2 of the interpolator group: gmin stepping and source stepping failed at the clocked run's operating point (a singular matrix reported at a ladder node), and the transient operating point then failed with 'timestep too small'. The nominal static run at tt and the DC sweeps of those samples converged. The samples that ran gave fold_core with its boosters 0.173 LSB (7 of 10, comparator path 0.154, fold to fold 0.080, worst INL 0.48 LSB) and the interpolator 0.199 LSB (5 of 10 when this was written, comparator path 0.197), no missing code.
+Symptom: in `make budget` with the kit's mismatch in fold_core and the boosters (10 samples at tt), samples 2, 6 and 10 stopped before their clocked staircase, and so did sample 2 of the interpolator group: gmin stepping and source stepping failed at the clocked run's operating point (a singular matrix reported at a ladder node), and the transient operating point then failed with 'timestep too small'. The nominal static run at tt and the DC sweeps of those samples converged. The samples that ran gave fold_core with its boosters 0.173 LSB (7 of 10, comparator path 0.154, fold to fold 0.080, worst INL 0.48 LSB) and the interpolator 0.188 LSB (8 of 10, comparator path 0.185, fold to fold 0.029, worst INL 0.53 LSB; the run was stopped during sample 9), no missing code.
 
 Cause: not found yet. The boosters are the new high-gain loops in that operating point, each closed through its summing node and the replica's LEVEL.
 
