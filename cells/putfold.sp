@@ -194,5 +194,10 @@ xwib IB VSS cap_cmim w=6.32u l=6.32u  $ as xwia
 xwibn IBN VSS cap_cmim w=6.32u l=6.32u  $ as xwia
 xwnbias NBIAS VSS cap_cmim w=10.3u l=10.3u  $ 800 um along the preamplifiers, the core and the comparators
 xwpbias PBIAS VSS cap_cmim w=5.16u l=5.16u  $ 200 um along the coarse and range pairs
-xwpcas PCAS VSS cap_cmim w=6.32u l=6.32u  $ 300 um along the interpolator and the coarse and range pairs
+xwpcas PCAS VSS cap_cmim w=6.32u l=6.32u  $ 300 um along the interpolator, the boosters and the coarse and range pairs
+xwlevel LEVEL VSS cap_cmim w=5.16u l=5.16u  $ 200 um from the replica to the four boosters
+xwga GA VSS cap_cmim w=3.65u l=3.65u  $ 100 um from a booster along its split cascodes
+xwgan GAN VSS cap_cmim w=3.65u l=3.65u  $ as xwga
+xwgb GB VSS cap_cmim w=3.65u l=3.65u  $ as xwga
+xwgbn GBN VSS cap_cmim w=3.65u l=3.65u  $ as xwga
 .ends putfold

@@ -31,7 +31,7 @@ vstair stair 0 pwl(0 0 50n -0.31 105n -0.31 106n -0.29 155n -0.29 156n -0.27 205
 xdrivefine fp fn sweep stair drive dc={finedc}
 xfine fp fn clki clkbi qfine qbfine nbias vdd 0 comparator
 xdrivecoarse kp kn sweep stair drive dc={coarsedc}
-xcoarse kp kn clki clkbi qcoarse qbcoarse nbias vdd 0 comparator
+xcoarse kp kn clki clkbi qcoarse qbcoarse nbias vdd 0 coarse_comparator
 
 .control
 set wr_singlescale
