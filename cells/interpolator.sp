@@ -5,16 +5,6 @@
 * so the fingers are as long as the summing-node pole allows. At 0.15 um the split was the
 * converter's largest offset share, 0.38 LSB.
 
-* estimated wire loads, 0.2 fF/um, returned to VDD because the block has no VSS
-xwia IA VDD cap_cmim w=5.83u l=5.83u  $ 51 fF, the core's summing line at its last extraction and the route here
-xwian IAN VDD cap_cmim w=5.83u l=5.83u  $ as xwia
-xwib IB VDD cap_cmim w=5.83u l=5.83u  $ as xwia
-xwibn IBN VDD cap_cmim w=5.83u l=5.83u  $ as xwia
-xwga GA VDD cap_cmim w=3.65u l=3.65u  $ 100 um of gate line from the booster along the split
-xwgan GAN VDD cap_cmim w=3.65u l=3.65u  $ as xwga
-xwgb GB VDD cap_cmim w=3.65u l=3.65u  $ as xwga
-xwgbn GBN VDD cap_cmim w=3.65u l=3.65u  $ as xwga
-
 * crossing 0, 0 deg
 xc0ian OP0 GAN IAN VDD sg13_lv_pmos w=11.9u l=0.4u ng=17  $ 17 fingers, the unit weight
 xc0ia ON0 GA IA VDD sg13_lv_pmos w=11.9u l=0.4u ng=17  $ as xc0ian
