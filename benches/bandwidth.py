@@ -46,8 +46,7 @@ def second_order(frequency, gain):
 
 def path_figures(name):
     """Stage figures of one path. The split's current is the transimpedance output over the loop's own
-    response to an input current, because the summing node is held by its booster and its voltage is
-    no longer the signal."""
+    response to an input current; the summing node's voltage is not the signal once it is held."""
     table = read_table(run_file(f"bandwidth_{name}.txt"), ["frequency", "source", "node", "pre", "out"])
     loop = read_table(run_file(f"bandwidth_loop_{name}.txt"), ["frequency", "loop"])
     frequency = table["frequency"]

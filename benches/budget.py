@@ -16,8 +16,7 @@ from measure import dnl_inl  # noqa: E402
 CONFIG = "signoff/putfold.toml"
 TABLE = ROOT / "build" / "budget" / "budget.md"
 GROUPS = {"comparator": ["transimpedance", "latch", "coarse_transimpedance", "coarse_latch"],
-          "preamp": ["preamp", "averaging"], "other": ["ladder", "bias", "coarse_pair", "clock_driver"],
-          "fold_core": ["fold_core", "booster"]}
+          "preamp": ["preamp", "averaging"], "other": ["ladder", "bias", "coarse_pair", "clock_driver"]}
 MATCHED = re.compile(r"(\s)(sg13_lv_nmos|sg13_lv_pmos|rppd)(\s)")
 FOLDS = 8
 

@@ -1,8 +1,7 @@
 putfold fold_core held remainder and summing-node capacitance, inputs balanced
 
-* bias, boosters and interpolator are simulated from their schematics and are not drawn with the core
+* bias and interpolator are simulated from their schematics and are not drawn with the core
 .include $ROOT/cells/bias.sp
-.include $ROOT/cells/booster.sp
 .include $ROOT/cells/interpolator.sp
 
 * the preamplifier outputs rest near vdd - 0.24 V: 0.11 V on the common load and 0.13 V on each side
@@ -16,16 +15,12 @@ xdut cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm 
 + cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm
 + ia ian ib ibn nbias pcas level vdd 0 fold_core
 
-* summing nodes on their boosters and, each through a sense source, on the interpolator
-xboosta ia level ga nbias pcas vdd 0 booster
-xboostan ian level gan nbias pcas vdd 0 booster
-xboostb ib level gb nbias pcas vdd 0 booster
-xboostbn ibn level gbn nbias pcas vdd 0 booster
+* summing nodes, each through a sense source, on the interpolator
 via ia sa dc 0
 vian ian san dc 0
 vib ib sb dc 0
 vibn ibn sbn dc 0
-xsplit sa san sb sbn f0 f1 f2 f3 f4 f5 f6 f7 f0 f1 f2 f3 f4 f5 f6 f7 ga gan gb gbn vdd interpolator
+xsplit sa san sb sbn f0 f1 f2 f3 f4 f5 f6 f7 f0 f1 f2 f3 f4 f5 f6 f7 pcas vdd interpolator
 
 * comparator inputs held at their track level
 vfine f0 0 0.35
@@ -65,7 +60,7 @@ let node_v = v(ia)
 echo "level_v = $&level_v"
 echo "sum_level_v = $&node_v"
 
-* the capacitance on each node's core side (core and booster input): the probe current less what
+* the capacitance on each node's core side : the probe current less what
 * the interpolator takes, at 10 MHz
 set smallest = 1e6
 set largest = 0

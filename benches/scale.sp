@@ -66,7 +66,7 @@ xavg op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9
 
 * the pair under test on the 0.80 V preamplifier, the other 25 balanced by an idle one
 xidle tap13 tap13 idlep idlen nbias vdd 0 preamp
-xfold idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen op13 on13 idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen ia ian ib ibn nbias pcas level vdd 0 fold_core
+xfold idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen op13 on13 idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen idlep idlen ia ian ib ibn nbias pcas replica vdd 0 fold_core
 
 * the coarse pair that the same preamplifier drives in the converter, into a comparator's input level
 xcoarse op13 on13 kp kn nbias pbias pcas vdd 0 coarse_pair

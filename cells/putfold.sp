@@ -36,11 +36,7 @@ xavg OP0 ON0 OP1 ON1 OP2 ON2 OP3 ON3 OP4 ON4 OP5 ON5 OP6 ON6 OP7 ON7 OP8 ON8 OP9
 
 * folders and interpolation
 xfold OP0 ON0 OP1 ON1 OP2 ON2 OP3 ON3 OP4 ON4 OP5 ON5 OP6 ON6 OP7 ON7 OP8 ON8 OP9 ON9 OP10 ON10 OP11 ON11 OP12 ON12 OP13 ON13 OP14 ON14 OP15 ON15 OP16 ON16 OP17 ON17 OP18 ON18 OP19 ON19 OP20 ON20 OP21 ON21 OP22 ON22 OP23 ON23 OP24 ON24 OP25 ON25 IA IAN IB IBN NBIAS PCAS LEVEL VDD VSS fold_core
-xboosta IA LEVEL GA NBIAS PCAS VDD VSS booster
-xboostan IAN LEVEL GAN NBIAS PCAS VDD VSS booster
-xboostb IB LEVEL GB NBIAS PCAS VDD VSS booster
-xboostbn IBN LEVEL GBN NBIAS PCAS VDD VSS booster
-xinterp IA IAN IB IBN FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 GA GAN GB GBN VDD interpolator
+xinterp IA IAN IB IBN FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 PCAS VDD interpolator
 
 * coarse pairs on the fold boundaries 0.68 to 0.92 V
 xcoarse1 OP7 ON7 KP1 KN1 NBIAS PBIAS PCAS VDD VSS coarse_pair
@@ -194,10 +190,5 @@ xwib IB VSS cap_cmim w=6.32u l=6.32u  $ as xwia
 xwibn IBN VSS cap_cmim w=6.32u l=6.32u  $ as xwia
 xwnbias NBIAS VSS cap_cmim w=10.3u l=10.3u  $ 800 um along the preamplifiers, the core and the comparators
 xwpbias PBIAS VSS cap_cmim w=5.16u l=5.16u  $ 200 um along the coarse and range pairs
-xwpcas PCAS VSS cap_cmim w=6.32u l=6.32u  $ 300 um along the interpolator, the boosters and the coarse and range pairs
-xwlevel LEVEL VSS cap_cmim w=5.16u l=5.16u  $ 200 um from the replica to the four boosters
-xwga GA VSS cap_cmim w=3.65u l=3.65u  $ 100 um from a booster along its split cascodes
-xwgan GAN VSS cap_cmim w=3.65u l=3.65u  $ as xwga
-xwgb GB VSS cap_cmim w=3.65u l=3.65u  $ as xwga
-xwgbn GBN VSS cap_cmim w=3.65u l=3.65u  $ as xwga
+xwpcas PCAS VSS cap_cmim w=6.32u l=6.32u  $ 300 um along the interpolator and the coarse and range pairs
 .ends putfold
