@@ -3,13 +3,14 @@ bias start-up from a 1 us and a 100 us supply ramp
 .include ../cells/bias.sp
 
 * instance counts of the top
-.param preamps=26 coarse_pairs=11 comparators=17
+.param preamps=26 coarse_pairs=11 fine=8 coarse=7 range=2
 
 * loads
 * nbias carries every gate that it feeds in the top: each preamplifier's tail and its four stacked
 * bleed units, the four stacked tail units of every coarse and range pair, the core's tail-line unit,
-* and the reference and input sink of both transimpedance stages of every comparator. pbias carries
-* the coarse and range pairs' sources and pcas every cascode finger.
+* and the reference and input sink of both transimpedance stages of every fine, coarse and range
+* comparator (a range comparator's sink is two pairs wide). pbias carries the coarse and range pairs'
+* sources and pcas every cascode finger, the replica's in the core included.
 
 * fast ramp copy
 vfast vfast 0 pwl(0 0 1u {vdd})
@@ -21,8 +22,10 @@ xpref vfast nbf 0 0 sg13_lv_nmos w=40u l=2u ng=5 m={preamps}
 xbleedf vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m={4*preamps}
 xcoarsef vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m={4*coarse_pairs}
 xfoldf vfast nbf 0 0 sg13_lv_nmos w=8u l=2u
-xreff vfast nbf 0 0 sg13_lv_nmos w=2u l=8u m={2*comparators}
-xsinkf vfast nbf 0 0 sg13_lv_nmos w=10u l=8u m={2*comparators}
+xreff vfast nbf 0 0 sg13_lv_nmos w=3.6u l=8u m={2*fine}
+xsinkf vfast nbf 0 0 sg13_lv_nmos w=10u l=8u m={2*fine}
+xcreff vfast nbf 0 0 sg13_lv_nmos w=1u l=8u m={2*(coarse+range)}
+xcsinkf vfast nbf 0 0 sg13_lv_nmos w=6u l=8u m={2*(coarse+2*range)}
 xwiref nbf 0 cap_cmim w=36u l=36u
 
 xsrcf sumf pbf vfast vfast sg13_lv_pmos w=16u l=2u ng=2 m={2*coarse_pairs}
@@ -30,6 +33,7 @@ xwirepf pbf 0 cap_cmim w=36u l=36u
 
 xcasf 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.4u ng=10 m=27
 xcascoarsef 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.15u ng=10 m={2*coarse_pairs}
+xcasreplicaf 0 pcf sumf vfast sg13_lv_pmos w=29.4u l=0.4u ng=42
 xwirecf pcf 0 cap_cmim w=18u l=18u
 
 * slow ramp copy
@@ -42,8 +46,10 @@ xpres vslow nbs 0 0 sg13_lv_nmos w=40u l=2u ng=5 m={preamps}
 xbleeds vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m={4*preamps}
 xcoarses vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m={4*coarse_pairs}
 xfolds vslow nbs 0 0 sg13_lv_nmos w=8u l=2u
-xrefs vslow nbs 0 0 sg13_lv_nmos w=2u l=8u m={2*comparators}
-xsinks vslow nbs 0 0 sg13_lv_nmos w=10u l=8u m={2*comparators}
+xrefs vslow nbs 0 0 sg13_lv_nmos w=3.6u l=8u m={2*fine}
+xsinks vslow nbs 0 0 sg13_lv_nmos w=10u l=8u m={2*fine}
+xcrefs vslow nbs 0 0 sg13_lv_nmos w=1u l=8u m={2*(coarse+range)}
+xcsinks vslow nbs 0 0 sg13_lv_nmos w=6u l=8u m={2*(coarse+2*range)}
 xwires nbs 0 cap_cmim w=36u l=36u
 
 xsrcs sums pbs vslow vslow sg13_lv_pmos w=16u l=2u ng=2 m={2*coarse_pairs}
@@ -51,6 +57,7 @@ xwireps pbs 0 cap_cmim w=36u l=36u
 
 xcass 0 pcs sums vslow sg13_lv_pmos w=7u l=0.4u ng=10 m=27
 xcascoarses 0 pcs sums vslow sg13_lv_pmos w=7u l=0.15u ng=10 m={2*coarse_pairs}
+xcasreplicas 0 pcs sums vslow sg13_lv_pmos w=29.4u l=0.4u ng=42
 xwirecs pcs 0 cap_cmim w=18u l=18u
 
 .control
