@@ -91,21 +91,20 @@ xcopy ntail turn VDD VDD sg13_lv_pmos w=32u l=2u ng=4  $ 1:1 copy, 12.5 uA with 
 xdiode ntail ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ two of a tail's four fingers
 
 * replica of the folders' dc
-* Three replica source fingers carry two tail fingers, so the 44 fingers of a summing-node source
-* give 29.3 of the 26 tail fingers that its 13 pair sides sink, and the held remainder follows the
-* tails. xrepc runs at the split cascodes' current density on the same gate line, so the replica's
-* drain sits at the summing-node level and sees the sources' own vsd.
-xrept psrc ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ two tail fingers, 12.5 uA
+* a replica tail sinks 12.5 uA from one source finger, so the four sources, of 15 fingers each,
+* give 7.5 tails: the 6.5 that the pairs sink and one held remainder that tracks the tail current.
+* xrepc runs at the split cascodes' current density on their gate line, so the replica's drain
+* (LEVEL) sits at the summing-node level and sees the sources' own vsd at every corner.
+xrept psrc ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ as xdiode
 xrepc psrc PCAS LEVEL VDD sg13_lv_pmos w=29.4u l=0.4u ng=42  $ 42 split fingers at 0.3 uA, the split's density
-xrepp LEVEL psrc VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3  $ three source fingers
+xrepp LEVEL psrc VDD VDD sg13_lv_pmos w=8u l=1.6u  $ one source finger
 * the four sources share psrc, so it is held to VDD to keep one summing node from reaching the
 * other three through their gate-drain capacitance.
 xcs psrc VDD cap_cmim w=36u l=36u  $ 2 pf
-xcl LEVEL VDD cap_cmim w=18u l=18u  $ 0.5 pf, the reference of the summing level
 
 * summing-node dc sources
-xsia IA psrc VDD VDD sg13_lv_pmos w=352u l=0.8u ng=44  $ 44 fingers of 8 um, short and wide for a low vdsat and little drain capacitance
-xsian IAN psrc VDD VDD sg13_lv_pmos w=352u l=0.8u ng=44  $ as xsia, matched sources
-xsib IB psrc VDD VDD sg13_lv_pmos w=352u l=0.8u ng=44  $ as xsia, matched sources
-xsibn IBN psrc VDD VDD sg13_lv_pmos w=352u l=0.8u ng=44  $ as xsia, matched sources
+xsia IA psrc VDD VDD sg13_lv_pmos w=120u l=1.6u ng=15  $ 15 fingers of 8 um, 190 uA at tt, long for their current match
+xsian IAN psrc VDD VDD sg13_lv_pmos w=120u l=1.6u ng=15  $ as xsia, matched sources
+xsib IB psrc VDD VDD sg13_lv_pmos w=120u l=1.6u ng=15  $ as xsia, matched sources
+xsibn IBN psrc VDD VDD sg13_lv_pmos w=120u l=1.6u ng=15  $ as xsia, matched sources
 .ends fold_core
