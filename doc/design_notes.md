@@ -415,7 +415,7 @@ Symptom: with the redesigned comparator, the bandwidth bench's comparator-input 
 
 Cause: the probe reads the admittance of fp0 at 10 MHz, where the stronger transimpedance loop makes the input inductive. A virtual ground has no pole of its own, so the figure never meant a node pole.
 
-Fix: not made yet. model/fit.py takes cmp_pole_mhz as a pole of the model, and a negative one makes the model's filter grow, so the probe must be replaced (or the comparator input and transimpedance output fitted as the one loop they are) before the model bench is run again.
+Fix: the bandwidth bench no longer reads single-node admittance (see Stage poles from single-node admittance). model/fit.py carries the comparator input and transimpedance output as two equal poles fitted to the bench's own bandwidth.
 
 ## Replica off the summing level
 
@@ -431,7 +431,7 @@ Symptom: with the replica at the summing level, the smallest held remainder is 1
 
 Cause: the remainder is a fixed 3.3 tail fingers of the 29.3 that the sources carry, and the tails follow NBIAS, whose unit current is 8.5 uA at ss_cold and 17.3 uA at ff_hot (10.5 uA at tt).
 
-Fix: not made. A remainder held in gm needs a current that does not follow the bias core's spread over process and resistor corners; the 44th source finger was kept so that ss_cold gets 18 uA, at the cost of about 5 uA more than the landed remainder at tt.
+Fix: not made. A remainder held in gm needs a current that does not follow the bias core's spread over process and resistor corners. With the sources back at 15 fingers (see Wide summing-node sources against offset) the remainder is the half tail that one source finger carries beyond the pairs' 6.5 tails.
 
 ## Summing level against source saturation
 
@@ -439,7 +439,7 @@ Symptom: with the level drop cut to 26 kohm (0.17 V at ff_low_hot, summing level
 
 Cause: the drop is NBIAS times an rppd, so it spreads from 0.11 V at ss_cold to 0.18 V at ff_low_hot, while the sources' vdss (PSP's vdss) runs from 0.12 to 0.16 V even at 44 fingers of 8 by 0.8 um. A level that meets 0.91 V at ff_low_hot puts the sources into triode at ss_cold.
 
-Fix (partial): 44 fingers of 8 by 0.8 um and a 30 kohm drop. The sources keep 0.14 to 0.24 V of vsd and 76 to 90 uS of output conductance, and the summing level is 0.868 V at ff_low_hot, 0.04 V short of 0.91 V. A level that tracks the sources' vdss, rather than a resistor drop, is the remaining lever.
+Fix (partial, then not kept): 44 fingers of 8 by 0.8 um and a 30 kohm drop. The sources kept 0.14 to 0.24 V of vsd and 76 to 90 uS of output conductance, and the summing level was 0.868 V at ff_low_hot, 0.04 V short of 0.91 V. The wide sources cost offset (see Wide summing-node sources against offset), so the sources and the 49 kohm drop are back; the top-tap headroom at ff_low_hot comes from the re-centred preamplifier stack instead. A level that tracks the sources' vdss, rather than a resistor drop, is the remaining lever.
 
 ## Regulated split cascodes, second attempt
 
@@ -455,4 +455,21 @@ Symptom: in `make budget` with the kit's mismatch in fold_core and the boosters 
 
 Cause: not found yet. The boosters are the new high-gain loops in that operating point, each closed through its summing node and the replica's LEVEL.
 
-Fix: not made. The static bench's 20 CI samples must be run on this design before it lands.
+Fix: the boosters were not kept (next entry), and the operating point converges without them.
+
+## Boosters not kept
+
+Symptom: on the merged converter at ss_cold, the summing stage read 112.5 MHz with 8.1 dB of loss at 160 MHz with the boosters in place, and 138 MHz with 3.7 dB with the split's gates on PCAS (`signoff sim signoff/putfold.toml bandwidth --corner ss_cold`, schematic cells); the chain read 101.3 and 103.4 MHz.
+
+Cause: as in the second attempt above, the boosters' loops cross at 49 to 70 MHz, below the summing node's own pole, and above their crossing the gate lines float. They also cost 0.07 mW and left some mismatch samples without an operating point.
+
+Fix: the boosters, their cell and their stability deck are removed; the split's gates are on PCAS again. A faster summing node still needs a regulated cascode that crosses above the node's pole (signoff/pending, fold_bandwidth).
+
+## Wide summing-node sources against offset
+
+Symptom: on the merged converter with the 44-finger sources of 8 by 0.8 um, the first five of the 20 CI samples of the static bench at tt gave an offset sigma of 1.34 to 2.59 mV (mean 1.81 mV, limit 1.5 mV) and INL up to 1.18 LSB, with errors that repeat in every fold with alternating sign.
+
+Cause: a summing-node source's current error is its gm times its VT spread, and it reaches the comparators undivided, as a current between the two nodes of a folder. The wide, short source runs in moderate inversion, about 2.2 mS at 187 uA against 1.1 mS for 15 fingers of 8 by 1.6 um, for only 1.5 times the area, so its current spread is about 1.7 times larger (0.29 against 0.18 uA a source, by the kit's sigma(VT)).
+
+Fix: the sources are 15 fingers of 8 by 1.6 um again, with the replica on the split's gate line kept (one source finger), and the level drop back at 49 kohm.
+
