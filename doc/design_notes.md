@@ -138,6 +138,14 @@ Cause: the beta-multiplier core's current moves about 10% over that range, and t
 
 Fix: not made yet. A supply-insensitive core, or a level referred to VDD, is needed.
 
+## Bias current over the supply
+
+Symptom: the NBIAS unit current rose 10.9, 9.5 and 8.2% from 1.08 to 1.32 V at ss_cold, tt and ff_hot temperatures, and the tanh scale fell with it to 19.83 mV with ss devices at 1.32 V and 0 C, while ff devices at 1.08 V and 70 C gave 27.94 mV.
+
+Cause: the supply step landed on the drains of xn2, of the mirror device xp1 and of the NBIAS copy xp3. The core turns a mirror ratio error into a current error through the logarithm of its ratio, so a few percent of channel-length modulation became 8 to 11% of current.
+
+Fix: a PMOS cascode over every mirror device, whose gate sits a narrow diode's VSG below VDD, and an NMOS cascode over xn2 and over the PBIAS copy, whose gate is the core level plus a cascode VGS. The unit current now moves 0.62, 0.55 and 0.52% over the supply range (block deck with the line's load, unit drain at 0.45 V). The NMOS cascodes' gate line is fed from the PMOS mirror, which carries nothing in the zero state, so a second injector on the kick line lifts it until the core runs. The cascoded mirror carries less at the same resistor, and xr1 went from 52 to 44.5 um, which also centres the tanh scale over the corners.
+
 ## Drawn core
 
 Symptom: a string of failures while the fold_core script was brought up. The kit's cap_cmim generator drew 30 um where 36 um was asked; LVS reported the rppd without its EXTBlock layer; the resistor landed 0.5 um off with its end open; KLayout reported metal4 width and spacing at the summing-line risers; IA and IAN coupled by 17.9 fF.
@@ -184,6 +192,32 @@ Cause: near the top of the input range the preamplifiers' input devices have abo
 
 Fix: not found in three attempts on the loads (shared drop 1.4 to 1.95 kohm, bleed sources, side loads 25 to 29 um). A PMOS-input or clamped preamplifier is the remaining lever; the case is listed in signoff/pending.
 
+## Preamplifier stack re-centred
+
+Symptom: with fast devices at 1.08 V and 70 C and VIN at 0.95 to 0.96 V, the input devices of the preamplifiers on the 0.94 and 0.96 V taps had 0.06 to 0.11 V of vds against 0.135 V of vdsat, while a saturated preamplifier's high output left 0.16 V of room to the folding pair's limit once the summing level is raised to 0.91 V.
+
+Cause: the shared load drop (1.95 kohm, 0.11 V) lowered the input devices' drains and the high output alike, so it only moved the shortfall from one to the other, and it sat on the side that was short.
+
+Fix: the shared drop is removed and the loads and bleed sources hang from VDD. A side that is switched off then stops at VDD, because its bleed source falls to zero vsd, so the bleed share no longer lifts the high output and only helps the input devices. The margins below come from the scale bench's circuit (block deck, operating points at VIN 0.95 and 0.96 V for the input devices, VIN 0.6 and 1.0 V for the saturated output, whose margin is the summing level less the folding pair's tail less 0.12 V):
+
+| Corner | Summing level | Input device vds over vdsat | Saturated output margin |
+|---|---|---|---|
+| ss_cold | 0.873 V (present) | 0.213 V | 0.092 V |
+| tt | 0.948 V (present) | 0.245 V | 0.016 V |
+| ff_hot | 1.001 V (present) | 0.257 V | -0.066 V |
+| ff_low_hot | 0.91 V (VDD - 0.17 V) | 0.029 V | 0.062 V |
+| ff_low_hot | 0.776 V (present) | 0.029 V | -0.072 V |
+
+Static at ff_low_hot with the present summing level gave DNL 0.028 and INL 0.122 LSB (2.60 LSB before). The saturated output needs the summing level near VDD - 0.17 V at every corner, not only at ff_low_hot: at the present levels the folding pairs of saturated preamplifiers enter triode at ff_hot and ff_low_hot, and their gate capacitance loads the summing nodes (summing-node stage 135 MHz at ff_hot against 233 MHz before, whole chain 93 against 101 MHz). A larger bleed share (12.5 uA) gave 16 mV more on the input devices but lowered the gain and moved the tanh scale at ff_low_hot from 27.35 to 28.35 mV, so it was not kept.
+
+## Preamplifier output load
+
+Symptom: preamplifier output 193 MHz and VIN node 332 MHz at ss_cold (stage ratios in one AC run of the converter).
+
+Cause: at the output of a balanced preamplifier at ss_cold the input device's drain carries 26 fF of overlap and 12 fF of junction and the folding pair's gate about 49 fF before its source follows (operating-point capacitances of the kit's model), with the coarse or range pair's gate and the bleed source's drain on top. On VIN, each input of 32 um2 carries about 27 fF of gate-to-bulk capacitance and 54 fF of overlap, and the crossing preamplifiers' drain overlap is multiplied by their gain.
+
+Fix (partial): coarse and range pairs of 4 by 0.5 um (pair sigma 3.9 mV, 1.1 mV at the input behind the preamplifier's gain, inside the 6 mV that the encoder's correction leaves after the coarse-to-fine skew at 3.5 sigma), bleed sources of one 8 um finger, and input devices of 48 by 0.67 um, the same 32 um2, with loads raised from 7.4 to 7.9 kohm to keep the gain. The output reached 273 MHz and VIN 346 MHz at ss_cold, the chain 81.8 MHz (80.7 MHz in the bandwidth bench). The input device's drain (about 29 fF) and the folding pair's gate (about 33 fF effective) alone exceed the 53 fF of a 400 MHz output, so the rest must come from the core's pair size and routing. Narrower input devices at the same area lowered the gain faster than they raised the VIN pole (32 by 1 um: gain 2.84 after averaging, VIN 363 MHz).
+
 ## Regulated split cascodes
 
 Symptom: a regulated cascode on each summing node, meant to let the split carry less DC for its offset while raising the node's pole, reached 153 MHz of folding bandwidth at ss_cold in a block deck, but one of the four loops had no gain and another 26 degrees of phase margin.
@@ -225,6 +259,12 @@ Symptom: sample 8 of the group "other" in `make budget` stopped with 'timestep t
 Cause: with the kit's mismatch only in the ladder, bias, coarse pair and clock driver, all 17 comparators are alike, and the clock driver's spread put their common clocked offset on that step (0.05 uA above the balance). Seventeen latches then started from nothing at once. A looser reltol (2e-3) passed the edge; 1e-12 of rshunt did not.
 
 Fix: the static bench runs its clocked staircase once more, every step a quarter step (25 nA) higher, when the first run stops early; the record carries the applied drive, so the offsets are read on the steps that were used. That sample's deck with the retry added, run with ngspice and the bench's own post-processing outside signoff, took the retry, ran to its end and gave an offset sigma of 0.16 mV, in line with the group's other nine samples. The budget table above was not run again. Tolerances stay as they were.
+
+## Offset budget of the lighter preamplifier
+
+`python3 benches/budget.py --samples 10 --cores 2 preamp other` on the supply-insensitive bias, the preamplifier without its shared drop and the 4 um coarse pairs (schematic cells, tt) gave the preamplifier with averaging 0.085 LSB (comparator path 0.025, fold to fold 0.081, worst INL 0.32 LSB, 9 of 10 samples) and the group "other" 0.030 LSB (10 of 10, worst INL 0.14 LSB), against 0.078 and 0.026 LSB before. No sample had a missing code. The PBIAS line was brought back to its former current after this run (xp4 of four fingers), which moves only the coarse pairs' sources.
+
+Sample 9 of the preamplifier group stopped with 'timestep too small' at 101.5 ns of its clocked run, 1.5 ns after the first rising edge, and the quarter-step retry stopped at 101.7 ns. It looks like the metastable decisions above, on the first step rather than a middle one; the bench's retry does not cover it.
 
 ## Comparator gain device
 
@@ -336,3 +376,100 @@ Symptom: in one sample of `make budget` (preamplifier group, sample 9), the stat
 Cause: the first decision is 0.55 uA from every balance, so no comparator was near metastable; the stop comes from the time step through the regeneration at the default reltol of 1e-3.
 
 Fix: a third try keeps the shifted staircase and sets reltol to 1e-4. Run on that sample's own deck, it completed, and the post script gave DNL 0.052 LSB, INL 0.215 LSB and no missing code.
+
+## Stability bench broken on one side
+
+Symptom: the stability bench gave 67.7, 61.5 and 61.1 degrees at ss_cold, tt and ff_hot, while the same stages driven in antiphase on both sides gave 63.9, 55.2 and 54.5 degrees.
+
+Cause: the bench opened one stage at a time. The two stages share their tail, so the stage that was not driven degenerated the driven one's gain device, and the common-mode loop was never opened at all. The gate of the opened stage was also stood in for by a fixed capacitor.
+
+Fix: benches/stability.sp opens both stages of a comparator at once between the input node and the gain device's gate, and finds each loop gain by voltage and current injection (Tian's method), which needs no replica of either side. Each comparator is measured in antiphase (differential mode) and in phase (common mode), fed by its real source: a fine comparator by the split cascodes on summing nodes that carry a 20 uA remainder and 433 fF each, a coarse comparator by one coarse pair and a range comparator by two. The differential current-injection run is also the closed loop driven by its input current. Its natural frequency is read where the output's phase has fallen by 90 degrees, and its damping as the dc transimpedance over twice the transimpedance there, which is exact for a second-order response.
+
+## Transimpedance loop damped by the latch
+
+Symptom: with the current in the gain device doubled, the fine comparator's loop reached a natural frequency of 299 MHz at ss_cold, but with a damping of 1.0 and a closed-loop bandwidth of only 212 MHz.
+
+Cause: in track the transmission-gate latch loaded each transimpedance output with 39 fF in the differential mode, 24 fF of it from the cross-coupled PMOS pair, through pass gates of about 13 kohm. That branch is lossy near the loop's natural frequency and has its own pole near 320 MHz, on the path to the node that the latch decides on.
+
+Fix: pass NMOS of 2 by 0.5 um, so that the latch is a plain capacitance, a PMOS pair of 3 by 0.5 um and an NMOS pair of 1 by 1 um, and a gain device of 12 by 0.4 um, whose gate-drain overlap (0.6 fF/um) bridges the feedback resistor. With the load at 1.8 times its old current, so that the eight fine comparators draw 0.32 mW, the loop has a natural frequency of 244 MHz, a damping of 0.59 and a bandwidth of 284 MHz at ss_cold. A block deck of the comparator with ideal current drive (20 mismatch samples at tt, the same seeds for both) gave a clocked offset sigma of 90 nA with the load at twice its old current, against 101 nA for the landed comparator. In the converter, `python3 benches/budget.py --samples 10 --cores 2 comparator` gave the comparator group (fine and coarse cells) 0.140 LSB about the line, 0.138 LSB on the comparator path, a worst INL of 0.40 LSB and no missing code, against 0.128 LSB for the landed comparator. Those are other mismatch draws, because new devices move the draw of every later one, and ten samples leave about 8% of sampling error, so the block deck's paired comparison is the firmer of the two. The offset target of 0.11 LSB is not met.
+
+## StrongARM decisions out of order
+
+Symptom: a StrongARM latch with PMOS inputs, which presents a plain 14 fF to each output in track and gave a natural frequency of 303 MHz at ss_cold, flipped 3 to 9 times along a 0.02 uA clocked staircase in half of 20 mismatch samples (block deck, tt). A first version also showed 3 mV of hysteresis.
+
+Cause: the StrongARM builds its difference during the transient, on top of a common-mode swing of a full supply, and at ngspice's default reltol of 1e-3 the time-step error on that swing is as large as the difference that 1 mV at its inputs builds. The same sample flipped once at reltol 1e-4, and a weaker tail made it worse. The hysteresis came from the NOR output latch, whose gates on set and reset gave them a load that depended on the last decision. The static bench and the model's comparator fit run at the default tolerance and stop on a second flip.
+
+Fix: not kept. The transmission-gate latch starts its regeneration from the tracked level, which the operating point gives exactly, and flipped once in every sample.
+
+## Coarse comparator starved at ss_cold
+
+Symptom: a first coarse stage with a 5.5 uA sink had 3.5 nA left in its gain device at ss_cold, with its output at 0.22 V.
+
+Cause: a coarse pair delivers 2.6 uA to each comparator input at ss_cold and 4.7 uA at ff_low_hot, and a range input twice that. The sink took more than the input gave, and the rest came out of the gain device through the feedback resistor.
+
+Fix: the sink carries about 2.8 uA for each coarse pair, the low end of that range, and the coarse comparator takes the number of pairs as a parameter, with its load, sink and tail scaled by it. With a feedback resistor of 30 kohm the outputs stayed within 90 mV of the inputs, but the coarse comparator's clocked offset was 0.21 uA sigma, about 2 mV at VIN and too close to the quarter fold that the encoder corrects. At 50 kohm it is 0.13 uA (block deck, 10 samples at tt), and with fast devices at 1.32 V and 70 C the outputs sit 100 mV (coarse) and 145 mV (range) below their inputs, which leaves the gain devices 0.15 V of Vds.
+
+## Comparator-input probe reads a negative capacitance
+
+Symptom: with the redesigned comparator, the bandwidth bench's comparator-input probe gave cmp_cap_ff = -79.4 and cmp_pole_mhz = -187 at ss_cold, against 5.1 fF and 1689 MHz before.
+
+Cause: the probe reads the admittance of fp0 at 10 MHz, where the stronger transimpedance loop makes the input inductive. A virtual ground has no pole of its own, so the figure never meant a node pole.
+
+Fix: the bandwidth bench no longer reads single-node admittance (see Stage poles from single-node admittance). model/fit.py carries the comparator input and transimpedance output as two equal poles fitted to the bench's own bandwidth.
+
+## Replica off the summing level
+
+Symptom: the held remainder spread 11.1, 19.9 and 35.4 uA over ss_cold, tt and ff_hot.
+
+Cause: the replica source's drain sat a VSG below VDD plus a fixed resistor lift, so it had 0.40 to 0.45 V of vsd against the sources' 0.22 to 0.35 V.
+
+Fix: the replica hangs from its own cascode (xrepc), on the split's gate line and at the split's current density, so its drain (LEVEL) sits where the split puts the summing nodes. The replica's vsd now matches the sources' within 2 mV at every corner (block deck of the converter at VIN = 0.8 V), and the remainder follows the tails (next entry).
+
+## Remainder follows the tails
+
+Symptom: with the replica at the summing level, the smallest held remainder is 17.9, 24.9, 34.6 and 30.1 uA at ss_cold, tt, ff_hot and ff_low_hot, boosters in place (`signoff sim signoff/fold_core.toml fold_core_remainder --corner tt,ss_cold,ff_hot,ff_low_hot --schematic`), against the 18, 20, 23 and 23 uA that would hold the split's gm.
+
+Cause: the remainder is a fixed 3.3 tail fingers of the 29.3 that the sources carry, and the tails follow NBIAS, whose unit current is 8.5 uA at ss_cold and 17.3 uA at ff_hot (10.5 uA at tt).
+
+Fix: not made. A remainder held in gm needs a current that does not follow the bias core's spread over process and resistor corners. With the sources back at 15 fingers (see Wide summing-node sources against offset) the remainder is the half tail that one source finger carries beyond the pairs' 6.5 tails.
+
+## Summing level against source saturation
+
+Symptom: with the level drop cut to 26 kohm (0.17 V at ff_low_hot, summing level 0.915 V there), the summing-node sources of 29 fingers of 8 by 1.2 um had 224 and 263 uS of output conductance at tt and ss_cold, against 36 uS in the landed design, and took about a third of the pairs' signal current.
+
+Cause: the drop is NBIAS times an rppd, so it spreads from 0.11 V at ss_cold to 0.18 V at ff_low_hot, while the sources' vdss (PSP's vdss) runs from 0.12 to 0.16 V even at 44 fingers of 8 by 0.8 um. A level that meets 0.91 V at ff_low_hot puts the sources into triode at ss_cold.
+
+Fix (partial, then not kept): 44 fingers of 8 by 0.8 um and a 30 kohm drop. The sources kept 0.14 to 0.24 V of vsd and 76 to 90 uS of output conductance, and the summing level was 0.868 V at ff_low_hot, 0.04 V short of 0.91 V. The wide sources cost offset (see Wide summing-node sources against offset), so the sources and the 49 kohm drop are back; the top-tap headroom at ff_low_hot comes from the re-centred preamplifier stack instead. A level that tracks the sources' vdss, rather than a resistor drop, is the remaining lever.
+
+## Regulated split cascodes, second attempt
+
+Symptom: a folded booster of about 10 uA (symmetric NMOS pair, pbias fold sources, PMOS cascodes on PCAS, NMOS mirror) on each summing node lowered the summing stage from 256 to 54 MHz at ss_cold (block deck with the pairs driven by ideal sources, ratio of the split's output current to the drive), with its loop crossing at 30 MHz. Four times its current gave 126 MHz.
+
+Cause: the booster's unity-gain frequency, its gm over the gate line (about 100 fF, 67 split fingers and wire), was far below the summing-node pole, and above the crossing the gate line floats, so the split's gates follow their sources through Cgs and the cascodes give less conductance than with their gates held on PCAS. The pbias fold sources also sat at 0.19 V of vsd at ss_cold and left the fold branches 0.6 to 1.6 uA, whose cascodes put a pole near 30 to 200 MHz on the fold nodes.
+
+Fix: the input device carries three quarters of the tail and a 2 pF MOS capacitor holds the tail, so that device alone drives the gate line at high frequency. The fold loads are rppd resistors, whose drop follows the summing level and whose capacitance is small. At 14.6 uA a booster (tt) the loops cross at 49 to 70 MHz with 67 to 68 degrees of phase margin. The node is then a virtual ground at low frequency, so the split receives about 2 dB more of the pairs' current than with its gates on PCAS (the node's other conductances, sources and pairs, take none), and the folding bandwidth at ss_cold rose from 87 to 93 MHz. The stage still falls faster above 100 MHz than with the gates held, so the ratio's own -3 dB point (the split's output current over the balanced pair's drive, in the whole chain at a crossing) is 107 MHz at ss_cold against 153 MHz with the gates on PCAS. A twofold boost at 400 MHz needs the loop to cross above the node pole, about four times the booster's current, and with the node's pole inside the loop that leaves under 45 degrees of margin.
+
+## Operating point of the clocked run with boosters
+
+Symptom: in `make budget` with the kit's mismatch in fold_core and the boosters (10 samples at tt), samples 2, 6 and 10 stopped before their clocked staircase, and so did sample 2 of the interpolator group: gmin stepping and source stepping failed at the clocked run's operating point (a singular matrix reported at a ladder node), and the transient operating point then failed with 'timestep too small'. The nominal static run at tt and the DC sweeps of those samples converged. The samples that ran gave fold_core with its boosters 0.173 LSB (7 of 10, comparator path 0.154, fold to fold 0.080, worst INL 0.48 LSB) and the interpolator 0.188 LSB (8 of 10, comparator path 0.185, fold to fold 0.029, worst INL 0.53 LSB; the run was stopped during sample 9), no missing code.
+
+Cause: not found yet. The boosters are the new high-gain loops in that operating point, each closed through its summing node and the replica's LEVEL.
+
+Fix: the boosters were not kept (next entry), and the operating point converges without them.
+
+## Boosters not kept
+
+Symptom: on the merged converter at ss_cold, the summing stage read 112.5 MHz with 8.1 dB of loss at 160 MHz with the boosters in place, and 138 MHz with 3.7 dB with the split's gates on PCAS (`signoff sim signoff/putfold.toml bandwidth --corner ss_cold`, schematic cells); the chain read 101.3 and 103.4 MHz.
+
+Cause: as in the second attempt above, the boosters' loops cross at 49 to 70 MHz, below the summing node's own pole, and above their crossing the gate lines float. They also cost 0.07 mW and left some mismatch samples without an operating point.
+
+Fix: the boosters, their cell and their stability deck are removed; the split's gates are on PCAS again. A faster summing node still needs a regulated cascode that crosses above the node's pole (signoff/pending, fold_bandwidth).
+
+## Wide summing-node sources against offset
+
+Symptom: on the merged converter with the 44-finger sources of 8 by 0.8 um, the first five of the 20 CI samples of the static bench at tt gave an offset sigma of 1.34 to 2.59 mV (mean 1.81 mV, limit 1.5 mV) and INL up to 1.18 LSB, with errors that repeat in every fold with alternating sign.
+
+Cause: a summing-node source's current error is its gm times its VT spread, and it reaches the comparators undivided, as a current between the two nodes of a folder. The wide, short source runs in moderate inversion, about 2.2 mS at 187 uA against 1.1 mS for 15 fingers of 8 by 1.6 um, for only 1.5 times the area, so its current spread is about 1.7 times larger (0.29 against 0.18 uA a source, by the kit's sigma(VT)).
+
+Fix: the sources are 15 fingers of 8 by 1.6 um again, with the replica on the split's gate line kept (one source finger), and the level drop back at 49 kohm.
+
