@@ -109,20 +109,23 @@ No binding row applies at 9.84375 MHz on the transistors. The specification asks
 
 ## Drawn core
 
-fold_core is drawn by layout/fold_core.tcl (`make core-layout`, Magic with the kit's device generators) and signed off on its own by `make core` (signoff/fold_core.toml: KLayout DRC, netgen LVS, C-only extraction and its row on the held remainder). Each pair is one eight-finger device in ABBA order with a shared tail node, the 26 tails form one row of identical columns under the pairs with the replica and the tail diode in the centre column, the four summing-node sources are one two-row array whose drains are handed out in mirrored order, and every array ends in dummies. The core is 272.6 by 75.3 um (20,542 um2). The converter's benches simulate its extraction in place of the schematic.
+fold_core is drawn by layout/fold_core.tcl (`make core-layout`, Magic with the kit's device generators) and signed off on its own by `make core` (signoff/fold_core.toml: KLayout DRC, netgen LVS, C-only extraction and its row on the held remainder). The drawing is of the circuit before the replica moved onto the split's gate line: it still has the replica's lift resistor and no PCAS or LEVEL port. Until the core is redrawn, the converter's benches simulate fold_core from its schematic with estimated wire loads (cells/putfold.sp), and the core's LVS, extraction, remainder row and contact fault stand open in signoff/pending; its DRC passes. In the drawing as it is, each pair is one eight-finger device in ABBA order with a shared tail node, the 26 tails form one row of identical columns under the pairs with the replica and the tail diode in the centre column, the four summing-node sources are one two-row array whose drains are handed out in mirrored order, and every array ends in dummies. The core is 272.6 by 75.3 um (20,542 um2).
 
 ![fold_core as drawn](doc/fold_core.png)
 
-| Figure (extracted core, `signoff sim signoff/fold_core.toml fold_core_remainder`) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| held remainder, smallest of the four summing nodes | 20.2 uA | 11.7 uA | 35.3 uA |
-| summing-node capacitance of the core | 417 fF | 423 fF | 420 fF |
+| Figure (schematic core loaded by the split, `signoff sim signoff/fold_core.toml fold_core_remainder --schematic`) | tt | ss_cold | ff_hot | ff_low_hot |
+|---|---|---|---|---|
+| held remainder, smallest of the four summing nodes | 23.7 uA | 17.6 uA | 32.7 uA | 29.2 uA |
+| replica level against the summing nodes | 0.936 / 0.942 V | 0.861 / 0.868 V | 0.987 / 0.993 V | 0.760 / 0.766 V |
+| core-side capacitance of a summing node, without wiring | 397 fF | 381 fF | 415 fF | 410 fF |
+
+The drawn core of the earlier circuit gave 20.2, 11.7 and 35.3 uA at tt, ss_cold and ff_hot, because its replica sat 0.1 to 0.2 V off the summing-node level.
 
 ## Real-number model
 
-model/putfold_model.sv is a real-number SystemVerilog model of the converter, run in Verilator. Its equations follow the circuit: the ladder taps, each preamplifier and folding pair as I tanh((VIN - tap - offset)/a), the two folders' alternating sums on IA - IAN and IB - IBN, the interpolator's weights into each fine comparator, each comparator's track threshold and clocked decision offset in current, the coarse and range pairs, and rtl/encoder.sv itself. The folding chain carries five first-order poles (VIN node, preamplifier output, summing node, comparator input and transimpedance output) and an input-referred noise term drawn once a decision from a seeded generator.
+model/putfold_model.sv is a real-number SystemVerilog model of the converter, run in Verilator. Its equations follow the circuit: the ladder taps, each preamplifier and folding pair as I tanh((VIN - tap - offset)/a), the two folders' alternating sums on IA - IAN and IB - IBN, the interpolator's weights into each fine comparator, each comparator's track threshold and clocked decision offset in current, the coarse and range pairs, and rtl/encoder.sv itself. The folding chain carries five first-order poles (VIN node, preamplifier output, summing node, and the comparator's input and transimpedance output as two equal poles for their one loop) and an input-referred noise term drawn once a decision from a seeded generator.
 
-No parameter is typed in. The model bench (`model`, a command bench, model/run.py) fits them at its corner from block runs through the corner's models and netlists (model/fit.py): the ladder's operating point, the scale bench's sweep of one preamplifier and folding pair (a tanh fit, with the coarse pair the same preamplifier drives), the interpolator's split into eight tracking comparators, one fine and one coarse comparator's track balance and clocked decision on a 0.02 uA staircase, the bandwidth bench's stage poles (the transimpedance pole is set so that the five poles give the bench's own bandwidth), and a `.noise` run of the chain. The noise is an estimate, because ngspice has no periodic noise analysis. The bench then runs the static bench on the transistors at the same corner and compares the 63 transitions.
+No parameter is typed in. The model bench (`model`, a command bench, model/run.py) fits them at its corner from block runs through the corner's models and netlists (model/fit.py): the ladder's operating point, the scale bench's sweep of one preamplifier and folding pair (a tanh fit, with the coarse pair the same preamplifier drives), the interpolator's split into eight tracking comparators, one fine and one coarse comparator's track balance and clocked decision on a 0.02 uA staircase, the bandwidth bench's stage figures along the signal path (the comparator's two equal poles are set so that the five poles give the bench's own bandwidth), and a `.noise` run of the chain. The noise is an estimate, because ngspice has no periodic noise analysis. The bench then runs the static bench on the transistors at the same corner and compares the 63 transitions.
 
 | Figure (`make model`, commit cbe2c2c, schematic cells with fold_core extracted) | tt | ss_cold |
 |---|---|---|
