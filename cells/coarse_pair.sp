@@ -17,6 +17,6 @@ xt4 t3 NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ as xt1
 * folded current outputs, 2.7 to 5.2 uA each
 xs1 dn PBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=2  $ two 8u fingers of the pbias line, about 5.2 uA
 xs2 dp PBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=2  $ matched to xs1
-xc1 OUTN PCAS dn VDD sg13_lv_pmos w=7u l=0.15u ng=10  $ 10 interpolator fingers, near their current density at 4 uA so dn sits at the summing-node level
+xc1 OUTN PCAS dn VDD sg13_lv_pmos w=7u l=0.15u ng=10  $ 10 fingers of 0.7 um, near the split's current density at 4 uA so dn sits near the summing-node level
 xc2 OUTP PCAS dp VDD sg13_lv_pmos w=7u l=0.15u ng=10  $ matched to xc1
 .ends coarse_pair

@@ -34,7 +34,7 @@ First review
      - The offset budget summed device sigmas without the slope lost at a crossing or the DC terms, so 20 seeds pass INL of 1 LSB only 12 to 33% of the time.
      - serious
      - Budget each transition with every DC term, aim at 1.1 mV.
-     - ``static`` with 20 seeds at tt, clocked comparator offsets included, final design (`signoff sim`): INL from 0.41 to 1.03 LSB, one sample above 1 LSB, offset sigma 1.420 mV against the 1.5 mV of the offset_sigma row and the 1.1 mV aimed at. The interpolator's split, fold_core and the comparator are the three largest shares, 0.15 to 0.20 LSB each (`make budget`, design notes). The INL row is listed in signoff/pending.
+     - ``static`` with CI's 20 samples at tt, clocked comparator offsets included, rows inl_mismatch and offset_sigma (see the results table). The shares by block and the U4 target are in the third review.
    * - R5
      - Diode mirrors that copy a folder's DC current either cost offset or put a 5 MHz pole on the summing node.
      - serious
@@ -143,3 +143,58 @@ After the first circuit the budgets were rewritten from its measurements and rev
      - serious
      - The static bench finds each comparator's clocked offset in current and converts it at each crossing with that crossing's signed slope.
      - tests/test_bench_post.py plants 0.1 uA on fine comparator 3 and checks that its eight transitions move by 0.127 mV up in even folds and down in odd folds, and no other transition moves.
+
+Review of the bandwidth plan
+----------------------------
+
+The landed redesign met the offset rows with little margin and reached half the specification's folding bandwidth, so the budgets were rewritten from its stage table along the signal path and reviewed once more. The runs below were made on the converter that followed (schematic cells with estimated wire loads, fold_core simulated from its schematic because its drawing is of the earlier circuit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - U1
+     - The transimpedance stage is not a separate pole; the comparator input and its output form one loop, near 118 MHz of natural frequency and 0.6 damping, against a target of 280 MHz.
+     - serious
+     - The loop is budgeted and measured as one: the gain device carries about twice its current, the latch's pass devices load the output as a plain capacitance, the comparators sit 20 um from the interpolator, and a smaller coarse and range comparator of the same topology pays for part of the current.
+     - ``bandwidth`` fits the loop's natural frequency and damping at each corner (`signoff sim`): 239, 258, 282 and 275 MHz at ss_cold, tt, ff_hot and ff_low_hot, damping 0.58 to 0.61; the comparator stage's own -3 dB point is 276 to 320 MHz. 280 MHz is missed at ss_cold, tt and ff_low_hot. ``stability`` breaks each comparator in its differential and its common mode (fine, coarse and range): at least 61.3 degrees at tt.
+   * - U2
+     - The summing node cannot reach 400 MHz by capacitance alone, and the remainder spreads with the replica's Vsd.
+     - serious
+     - The replica hangs from its own cascode on the split's gate line, so its drain sits at the summing-node level; a regulated cascode on each node was built and measured and not kept (design notes, Boosters not kept).
+     - ``fold_core_remainder`` on the schematic core (`signoff sim --schematic`): the replica level within 7 mV of the summing nodes at every corner, remainder 17.6, 23.7, 32.7 and 29.2 uA at ss_cold, tt, ff_hot and ff_low_hot (row held_remainder now 15 to 35 uA). Summing stage 157, 185, 139 and 122 MHz; with the boosters it fell to 112.5 MHz at ss_cold. The folding bandwidth row stays in signoff/pending with the stage table.
+   * - U3
+     - With fast devices at 1.08 V and 70 C, the top-tap preamplifiers' input devices run in triode and the top codes compress.
+     - serious
+     - The preamplifier loads hang from VDD without the shared drop, with narrower bleed sources and longer input devices of the same area, so the input devices keep their Vds; the plan's raised summing level was built with wide sources and not kept for its offset.
+     - ``static`` at ff_low_hot, now a locked corner (see the results table). The saturated-output margin of the folding pairs is negative at ff_hot and ff_low_hot, which costs summing-stage bandwidth there (signoff/pending).
+   * - U4
+     - The shares added to more than their own target, and 1.3 mV holds a draw of 20 samples only 85% of the time; the target is 1.15 mV.
+     - serious
+     - Shares stated at the equal-weight crossing; sources kept at 15 fingers of 8 by 1.6 um after the wide sources raised the offset.
+     - ``static`` over CI's 20 samples at tt (see the results table); the second draw (`--seed`) was not run on this design. The 1.15 mV target is not reached.
+   * - U5
+     - A 600 MHz VIN node lowers the preamplifier gain; the levers' power was not tabled.
+     - serious
+     - VIN node budgeted at 450 MHz with the input pair's area kept; gain at least 3.5; power paid in part by the smaller coarse and range comparators.
+     - ``bandwidth``: VIN node 343, 322, 296 and 284 MHz at ss_cold, tt, ff_hot and ff_low_hot. ``scale``: tanh scale 21.1 to 27.4 mV over the four corners (20.8 mV with ss devices at 1.32 V and 0 C). ``power`` at tt: see the results table.
+   * - U6
+     - The sndr bench started its sine at the first sampling edge, about 4.8 ns after the converter's aperture, so its first code saw the DC level.
+     - serious
+     - The sine runs from t = 0 and the ramps pass their first level at the first sampling edge already moving.
+     - ``sndr`` at every corner (see the results table); on the landed design the change alone took tt from 35.12 to 36.14 dB (`signoff sim`).
+   * - U7
+     - The static bench found every comparator's clocked offset at 0.80 V with a drive that only added current, which lifted the input common mode by up to 2.5 uA away from the comparator's own crossing.
+     - serious
+     - The drive adds half to one input and draws half from the other, which leaves the comparator at its own crossing's input currents; the balance is the rising crossing, clear of a starved input; a third clocked try at reltol 1e-4.
+     - ``static``; design notes, Clocked offset read off its own crossing.
+   * - U8
+     - The stability bench injected on one side, the start-up bench's NBIAS load left out the transimpedance stages' bias devices, and the summing nodes, preamplifier outputs and bias lines carried no wire load.
+     - serious
+     - Differential and common-mode breaks of every comparator; every gate on NBIAS and PCAS counted in the start-up bench; estimated wire loads in cells/putfold.sp.
+     - ``stability`` and ``startup`` at every corner (see the results table).

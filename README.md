@@ -104,6 +104,10 @@ Longer runs are make targets or design-time `signoff sim` runs, and their result
 | `make encoder` | 2026-12-20 | encoder bench 0 failures in 4995 checks, reset test 0 unknown bits, flow 0 violations, setup slack 8.913 ns, hold slack 0.299 ns (4.5 minutes wall) | logic, standard-cell layout |
 | `make delays` | 2026-12-20 | comparator output delays from the rising edge of CLKI: 1.128 ns least (ff_hot), 3.788 ns greatest (ss_cold) | schematic, core extracted |
 | `make crossed` | 2026-12-20 | final design: tanh scale 19.83 to 27.94 mV (19.83 mV, under 20, with ss devices at 1.32 V and 0 C); static with ff devices at 1.08 V and 70 C: no missing code, DNL 0.73, INL 2.60 LSB, and in the three other cases DNL of at most 0.053 and INL of at most 0.121 LSB; start-up 0.015 to 0.175 us; phase margin 60.0 to 64.1 degrees; folding bandwidth 90.0 to 100.3 MHz | schematic, core extracted |
+| `signoff sim signoff/putfold.toml sndr --corner tt` | 2026-12-21 | the landed circuits (commit 442a080) with the sine started at t = 0: SNDR 36.14 dB at 2.34375 MHz, against 35.12 dB in the clean-clone run with the sine started at the first sampling edge | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-21 | the merged circuits with summing-node sources of 44 fingers of 8 by 0.8 um (not kept): 11 of the 20 CI samples gave offset sigma 1.27 to 2.59 mV (mean of the first five 1.81 mV) and INL up to 1.18 LSB; with the sources back at 15 fingers of 8 by 1.6 um the first 11 samples gave 0.86 to 1.90 mV (mean 1.43 mV) and INL up to 0.93 LSB before the run was stopped for the clean-clone run | schematic |
+| `signoff sim signoff/putfold.toml bandwidth --corner ss_cold,tt,ff_hot,ff_low_hot` | 2026-12-21 | this design: folding bandwidth 112.0, 122.0, 95.3 and 86.7 MHz; with the boosters (not kept) 101.3 MHz at ss_cold, and without them but with the wide sources 103.4 MHz at ss_cold | schematic |
+| `signoff sim signoff/fold_core.toml fold_core_remainder --schematic --corner tt,ss_cold,ff_hot,ff_low_hot` | 2026-12-21 | this design: held remainder 23.7, 17.6, 32.7 and 29.2 uA, replica level within 7 mV of the summing nodes | schematic |
 
 No binding row applies at 9.84375 MHz on the transistors. The specification asks 33 dB of the model there, at the slow corner, as a stretch row. The crossed cases and their misses are listed in signoff/pending.
 
