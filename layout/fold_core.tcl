@@ -9,10 +9,11 @@ array set diode  {w 12  l 8   ng 2}
 array set rept   {w 12  l 8   ng 2}
 array set unit   {w 8   l 2   ng 1}
 array set turn   {w 32  l 2   ng 4}
-array set source {w 120 l 1.6 ng 15}
-array set repp   {w 8   l 1.6 ng 1}
-array set res    {w 1   l 60}
+array set source {w 352 l 0.8 ng 44}
+array set repc   {w 29.4 l 0.4 ng 42}
+array set repp   {w 24  l 0.8 ng 3}
 array set cap    {w 36  l 36}
+array set lcap   {w 18  l 18}
 
 set out build/layout
 file mkdir $out
@@ -109,21 +110,18 @@ set src_cell [make src sg13_lv_pmos w $fw_src l $source(l) nf $nf_src m 2 poverl
 set src_dummy [make srcdummy sg13_lv_pmos w $fw_src l $source(l) nf 2 m 2 poverlap 1 conn_gates 1]
 set turn_cell [make turn sg13_lv_pmos w [expr {double($turn(w)) / $turn(ng)}] l $turn(l) nf $nf_turn conn_gates 1 topc 1 botc 0]
 set unit_cell [make unit sg13_lv_nmos w [expr {double($unit(w)) / $unit(ng)}] l $unit(l) nf $unit(ng) topc 1 botc 0]
-set repp_cell [make repp sg13_lv_pmos w [expr {double($repp(w)) / $repp(ng)}] l $repp(l) nf $repp(ng) topc 1 botc 0]
-box values 0 0 0 0
-magic::gencell sg13g2::rppd res_proto w $res(w) l $res(l) bar 0 guard 0 doports 0
-set res_cell [instance list celldef res_proto]
-lassign [box values] x1 y1 x2 y2
-set size($res_cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-select cell res_proto
-delete
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim cap_proto w $cap(w) l $cap(l) wmax $cap(w) lmax $cap(l) doports 0
-set cap_cell [instance list celldef cap_proto]
-lassign [box values] x1 y1 x2 y2
-set size($cap_cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-select cell cap_proto
-delete
+set repp_cell [make repp sg13_lv_pmos w [expr {double($repp(w)) / $repp(ng)}] l $repp(l) nf $repp(ng) conn_gates 1 topc 1 botc 0]
+set repc_cell [make repc sg13_lv_pmos w [expr {double($repc(w)) / $repc(ng)}] l $repc(l) nf $repc(ng) conn_gates 1 topc 1 botc 0]
+foreach key {cap lcap} {
+    upvar 0 $key dims
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim ${key}_proto w $dims(w) l $dims(l) wmax $dims(w) lmax $dims(l) doports 0
+    set ${key}_cell [instance list celldef ${key}_proto]
+    lassign [box values] x1 y1 x2 y2
+    set size([set ${key}_cell]) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    select cell ${key}_proto
+    delete
+}
 
 # floorplan: one column a pair and its tail, dummies at both ends and between the folders
 set columns [expr {2 * $pairs + 3}]
@@ -283,13 +281,15 @@ set x_dummy(1) [expr {$x_src + $src_w / 2.0 + 0.6 + $dummy_w / 2.0}]
 set band_top [expr {$y_band + [height $src_cell]}]
 set x_unit [xcol 0]
 set x_repp [expr {$x_dummy(0) - $dummy_w / 2.0 - 1.0 - [width $repp_cell] / 2.0}]
-set x_turn [expr {$x_repp - [width $repp_cell] / 2.0 - 1.5 - [width $turn_cell] / 2.0}]
+set x_repc [expr {$x_repp - [width $repp_cell] / 2.0 - 1.5 - [width $repc_cell] / 2.0}]
+set x_turn [expr {$x_repc - [width $repc_cell] / 2.0 - 1.5 - [width $turn_cell] / 2.0}]
 set x_cap [expr {$x_dummy(1) + $dummy_w / 2.0 + 4.0}]
+set x_lcap [expr {$x_cap + [width $cap_cell] + 6.0}]
 set nwell_x1 [expr {$x_turn - [width $turn_cell] / 2.0 - 0.5}]
 set nwell_x2 [expr {$x_dummy(1) + $dummy_w / 2.0}]
 rect nwell $nwell_x1 [expr {$y_ntap - 0.6}] $nwell_x2 [expr {$band_top - 0.06}]
 tap ns [expr {$nwell_x1 + 0.5}] [expr {$nwell_x2 - 0.5}] $y_ntap
-hline metal1 [expr {$nwell_x2 - 0.5}] [expr {$x_cap - 1.0}] $y_ntap 0.4
+hline metal1 [expr {$nwell_x2 - 0.5}] [expr {$x_lcap - 1.0}] $y_ntap 0.4
 text VDD metal1 [expr {$nwell_x2 + 1.0}] $y_ntap
 
 # summing-node sources, two rows, drains shared by two fingers
@@ -337,7 +337,7 @@ foreach node $nodes { if {[lindex $need [lsearch $nodes $node]] != 0} { error "s
 
 # risers from the pair row into both source rows
 set mid $source(ng)
-foreach node $nodes offset {-4 -2 2 4} {
+foreach node $nodes offset {-8 -2 2 8} {
     set x_top [column $x_src $source(l) $nf_src [expr {$mid + $offset}]]
     set y_low [expr {[lsearch $nodes $node] % 2 ? $y_line(1) : $y_line(0)}]
     vline metal4 $x_riser($node) $y_low $y_jog 0.3
@@ -407,34 +407,60 @@ stack [lindex $turn_x 0] $y_turn_gate 1 2 1
 vline metal2 [lindex $copy_x 0] $y_copy $y_ntail
 hline metal2 [lindex $copy_x 0] $x_ntail $y_ntail 0.3
 
-# replica source finger and its resistor above the band
+# replica cascode and source fingers, top of the band
 set repp_bottom [expr {$band_top - [height $repp_cell]}]
+set repc_bottom [expr {$band_top - [height $repc_cell]}]
 place $repp_cell $x_repp $repp_bottom
-set repp_l [expr {$repp(l) + 0.38}]
-set x_repp_drain [expr {$x_repp + $repp_l / 2.0}]
-set y_repp_mid [expr {$repp_bottom + 0.31 + $repp(w) / $repp(ng) / 2.0}]
-vline metal1 [expr {$x_repp - $repp_l / 2.0}] $y_ntap [expr {$repp_bottom + 0.5}]
-stack $x_repp_drain $y_repp_mid 1 2
+place $repc_cell $x_repc $repc_bottom
+set nf_repc $repc(ng)
+set y_repc_mid [expr {$repc_bottom + 0.31 + double($repc(w)) / $repc(ng) / 2.0}]
+set y_repc_drain [expr {$repc_bottom - 0.8}]
+set y_level [expr {$repc_bottom - 1.6}]
+set repc_drains {}
+set repc_sources {}
+for {set c 0} {$c <= $nf_repc} {incr c} {
+    set xc [column $x_repc $repc(l) $nf_repc $c]
+    if {$c % 2} {
+        vline metal1 $xc $y_repc_mid $y_repc_drain
+        stack $xc $y_repc_drain 1 2
+        lappend repc_drains $xc
+    } else {
+        vline metal1 $xc $y_repc_mid $y_level
+        stack $xc $y_level 1 2
+        lappend repc_sources $xc
+    }
+}
+hline metal2 [lindex $repc_drains 0] [lindex $repc_drains end] $y_repc_drain 0.3
+set x_repc_riser [lindex $repc_drains end]
+stack $x_repc_riser $y_repc_drain 2 3
+vline metal3 $x_repc_riser $y_repc_drain $y_psrc
+stack $x_repc_riser $y_psrc 3 3
+hline metal1 [expr {$x_repc - 0.3}] [expr {$x_repc + 0.3}] $y_psrc 0.21
+text PCAS metal1 $x_repc $y_psrc
+
+set nf_repp $repp(ng)
+set repp_level {}
+for {set c 0} {$c <= $nf_repp} {incr c} {
+    set xc [column $x_repp $repp(l) $nf_repp $c]
+    if {$c % 2} {
+        stack $xc $y_level 1 2
+        lappend repp_level $xc
+    } else {
+        vline metal1 $xc $y_ntap [expr {$repp_bottom + 0.5}]
+    }
+}
+hline metal2 [lindex $repc_sources 0] [lindex $repp_level end] $y_level 0.3
 stack $x_repp $y_psrc 1 3 1
 stack $x_src $y_psrc 1 3 1
-hline metal3 $x_repp [expr {$x_cap - 2.5}] $y_psrc
+hline metal3 $x_repc_riser [expr {$x_cap - 2.5}] $y_psrc
 
-set y_res [expr {$band_top + 1.6}]
-set res_h [height $res_cell]
-set res_w [width $res_cell]
-place $res_cell $x_src [expr {$y_res - $res_w / 2.0}] 90
-set x_res(0) [expr {$x_src - $res_h / 2.0 + 0.15}]
-set x_res(1) [expr {$x_src + $res_h / 2.0 - 0.15}]
-# Magic writes no EXTBlock over rppd, so it goes in as a mask hint of this cell
-rect_box [expr {$x_src - $res_h / 2.0 - 0.18}] [expr {$y_res - $res_w / 2.0 - 0.18}] [expr {$x_src + $res_h / 2.0 + 0.18}] [expr {$y_res + $res_w / 2.0 + 0.18}]
-units internal
-property MASKHINTS_EXTBLOCK [box values]
-units microns
-
-vline metal2 $x_repp_drain $y_repp_mid $y_res
-hline metal2 $x_repp_drain $x_res(0) $y_res 0.4
-vline metal2 $x_res(1) $y_res $y_psrc
-stack $x_res(1) $y_psrc 2 3
+# level line over the band to its capacitor
+set x_level [lindex $repp_level end]
+set y_level_line [expr {$band_top + 1.0}]
+vline metal2 $x_level $y_level $y_level_line
+stack $x_level $y_level_line 2 3
+hline metal3 $x_level [expr {$x_lcap - 2.5}] $y_level_line
+text LEVEL metal3 [expr {$x_level + 0.6}] $y_level_line
 
 # psrc hold capacitor, bottom plate on VDD through a tab, top plate reached from the left
 place $cap_cell [expr {$x_cap + [width $cap_cell] / 2.0}] [expr {$y_band - 1.2}]
@@ -444,6 +470,18 @@ stack [expr {$x_cap - 2.5}] $y_psrc 3 5
 rect metal5 [expr {$x_cap - 3.0}] [expr {$y_psrc - 0.5}] [expr {$x_cap - 2.0}] [expr {$y_psrc + 0.5}]
 rect metal6 [expr {$x_cap - 3.7}] [expr {$y_psrc - 1.2}] [expr {$x_cap + 2.0}] [expr {$y_psrc + 1.2}]
 rect via5 [expr {$x_cap - 2.95}] [expr {$y_psrc - 0.45}] [expr {$x_cap - 2.05}] [expr {$y_psrc + 0.45}]
+
+# level capacitor beside it, plates tied the same way
+set y_lcap [expr {$y_band + 9.0}]
+place $lcap_cell [expr {$x_lcap + [width $lcap_cell] / 2.0}] [expr {$y_band - 1.2}]
+rect metal5 [expr {$x_lcap - 2.5}] [expr {$y_ntap - 0.5}] [expr {$x_lcap + 0.1}] [expr {$y_ntap + 0.5}]
+stack [expr {$x_lcap - 1.5}] $y_ntap 1 5
+vline metal3 [expr {$x_lcap - 2.5}] $y_lcap $y_level_line
+stack [expr {$x_lcap - 2.5}] $y_level_line 3 3
+stack [expr {$x_lcap - 2.5}] $y_lcap 3 5
+rect metal5 [expr {$x_lcap - 3.0}] [expr {$y_lcap - 0.5}] [expr {$x_lcap - 2.0}] [expr {$y_lcap + 0.5}]
+rect metal6 [expr {$x_lcap - 3.7}] [expr {$y_lcap - 1.2}] [expr {$x_lcap + 2.0}] [expr {$y_lcap + 1.2}]
+rect via5 [expr {$x_lcap - 2.95}] [expr {$y_lcap - 0.45}] [expr {$x_lcap - 2.05}] [expr {$y_lcap + 0.45}]
 
 select top cell
 puts "fold_core [box values]"
