@@ -15,6 +15,14 @@ array set repp   {w 24  l 0.8 ng 3}
 array set cap    {w 36  l 36}
 array set lcap   {w 18  l 18}
 
+# generator pitches: a finger's column pitch is its length plus the contact column, and the
+# rows of an m > 1 cell are its finger width plus the row gap apart
+set contact_column 0.38
+set row_gap 0.44
+set row_offset 0.37
+set gate_row 0.15
+set well_offset 0.31
+
 set out build/layout
 file mkdir $out
 
@@ -25,9 +33,9 @@ snap internal
 load fold_core
 
 # helpers
-proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
-proc rect_box {x1 y1 x2 y2} { box values [snap $x1] [snap $y1] [snap $x2] [snap $y2] }
+proc rect_box {x1 y1 x2 y2} { box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2] }
 
 proc rect {layer x1 y1 x2 y2} {
     rect_box $x1 $y1 $x2 $y2
@@ -63,7 +71,7 @@ proc tap {kind x1 x2 y} {
 }
 
 proc text {name layer x y} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
     label $name c $layer
 }
 
@@ -84,7 +92,7 @@ proc place {def cx by {orient 0}} {
     global size
     lassign $size($def) w h
     if {$orient == 90} { lassign [list $h $w] w h }
-    box values [snap [expr {$cx - $w / 2.0}]] [snap $by] [snap [expr {$cx + $w / 2.0}]] [snap [expr {$by + $h}]]
+    box values [on_grid [expr {$cx - $w / 2.0}]] [on_grid $by] [on_grid [expr {$cx + $w / 2.0}]] [on_grid [expr {$by + $h}]]
     if {$orient == 90} { getcell $def 90 } else { getcell $def }
 }
 
@@ -92,7 +100,7 @@ proc height {def} { global size; return [lindex $size($def) 1] }
 proc width {def} { global size; return [lindex $size($def) 0] }
 
 # column x of a generator cell with nf fingers of length l, centred on cx
-proc column {cx l nf c} { return [expr {$cx + ($c - $nf / 2.0) * ($l + 0.38)}] }
+proc column {cx l nf c} { global contact_column; return [expr {$cx + ($c - $nf / 2.0) * ($l + $contact_column)}] }
 
 # kit cells
 set fw_pair [expr {double($pair(w)) / $pair(ng)}]
@@ -126,7 +134,7 @@ foreach key {cap lcap} {
 # floorplan: one column a pair and its tail, dummies at both ends and between the folders
 set columns [expr {2 * $pairs + 3}]
 set centre [expr {$pairs + 1}]
-set half_tail [expr {($tail(l) + 0.38) / 2.0}]
+set half_tail [expr {($tail(l) + $contact_column) / 2.0}]
 set pitch [expr {max([width $tail_cell], [width $pair_cell]) + 0.72}]
 proc xcol {j} { global pitch; return [expr {5.0 + $j * $pitch}] }
 set left [expr {[xcol 0] - $pitch / 2.0}]
@@ -139,7 +147,7 @@ set y_tap1 [expr {$tail_top + 0.8}]
 set y_pair [expr {$tail_top + 1.6}]
 set pair_bottom [expr {$y_pair + 0.18}]
 set pair_top [expr {$pair_bottom + $fw_pair}]
-set y_gate [expr {$y_pair + [height $pair_cell] - 0.15}]
+set y_gate [expr {$y_pair + [height $pair_cell] - $gate_row}]
 set y_tailbar [expr {$pair_bottom + 0.8}]
 set y_line(0) [expr {$pair_bottom + 1.8}]
 set y_line(1) [expr {$pair_top - 0.9}]
@@ -150,7 +158,7 @@ set y_ntail [expr {$y_gate + 2.3}]
 set y_ntap [expr {$y_gate + 3.2}]
 set y_band [expr {$y_gate + 4.0}]
 
-proc row_bottom {y0 w r} { return [expr {$y0 + 0.37 + $r * ($w + 0.44)}] }
+proc row_bottom {y0 w r} { global row_offset row_gap; return [expr {$y0 + $row_offset + $r * ($w + $row_gap)}] }
 
 # substrate taps below, between and above the tail array
 tap ps $left $right $y_tap0
@@ -159,7 +167,7 @@ tap ps $left $right $y_tap1
 # tail array
 set ntail_x1 [expr {[xcol 1] - $half_tail - 0.15}]
 set ntail_x2 [expr {[xcol [expr {$columns - 2}]] + $half_tail + 0.15}]
-hline metal1 $ntail_x1 $ntail_x2 [expr {$tail_top - 0.15}] 0.21
+hline metal1 $ntail_x1 $ntail_x2 [expr {$tail_top - $gate_row}] 0.21
 for {set j 0} {$j < $columns} {incr j} {
     set x [xcol $j]
     set cell [expr {$j == $centre ? $centre_cell : $tail_cell}]
@@ -182,8 +190,8 @@ for {set j 0} {$j < $columns} {incr j} {
         vline metal2 $xl $y_tap0 $y_tap1
         stack $xl $y_tap0 1 2
         stack $xl $y_tap1 1 2
-        stack $x [expr {$tail_top - 0.15}] 1 2 1
-        vline metal2 $x [expr {$tail_top - 0.15}] $y_tap1
+        stack $x [expr {$tail_top - $gate_row}] 1 2 1
+        vline metal2 $x [expr {$tail_top - $gate_row}] $y_tap1
     } elseif {$j == $centre} {
         # replica tail below, tail diode above, both on the tails' gate line
         set y_rept [expr {[row_bottom $y_tail $fw_tail [expr {$rept(ng) - 1}]] + $fw_tail / 2.0}]
@@ -191,7 +199,7 @@ for {set j 0} {$j < $columns} {incr j} {
         stack $xl $y_rept 2 3
         set y_diode [expr {[row_bottom $y_tail $fw_tail $rept(ng)] + $fw_tail / 2.0}]
         vline metal2 $xl [expr {$y_diode - 0.2}] $y_ntail
-        stack $xl [expr {$tail_top - 0.15}] 1 2 1
+        stack $xl [expr {$tail_top - $gate_row}] 1 2 1
         set x_ntail $xl
         set x_psrc $xl
         set y_psrc0 $y_rept
@@ -202,7 +210,7 @@ for {set j 0} {$j < $columns} {incr j} {
 
 # pair row: each pair's fingers ABBA about its tail node, drains shared by two fingers
 proc pattern {k} { return [expr {(($k + 1) / 2) % 2}] }
-set pair_l [expr {$pair(l) + 0.38}]
+set pair_l [expr {$pair(l) + $contact_column}]
 for {set j 0} {$j < $columns} {incr j} {
     set x [xcol $j]
     place $pair_cell $x $y_pair
@@ -355,24 +363,24 @@ foreach node $nodes offset {-8 -2 2 8} {
 foreach side {0 1} {
     set x $x_dummy($side)
     for {set r 0} {$r <= 2} {incr r} {
-        set yc [expr {$y_band + 0.15 + $r * ($fw_src + 0.44)}]
+        set yc [expr {$y_band + $gate_row + $r * ($fw_src + $row_gap)}]
         stack $x $yc 1 2 1
     }
-    vline metal2 $x $y_ntap [expr {$band_top - 0.15}]
+    vline metal2 $x $y_ntap [expr {$band_top - $gate_row}]
     stack $x $y_ntap 1 2
 }
 
 # bias line for the sources: replica tail drain up to the sources' gates
-set y_psrc [expr {$band_top - 0.15}]
-vline metal3 $x_psrc $y_psrc0 [expr {$y_band + 0.15}]
-stack $x_psrc [expr {$y_band + 0.15}] 1 3 1
+set y_psrc [expr {$band_top - $gate_row}]
+vline metal3 $x_psrc $y_psrc0 [expr {$y_band + $gate_row}]
+stack $x_psrc [expr {$y_band + $gate_row}] 1 3 1
 
 # tail line: nbias unit, pmos turn-around and copy interleaved, tail diode in the array
 place $unit_cell $x_unit $y_band
 place $turn_cell $x_turn $y_band
-set unit_l [expr {$unit(l) + 0.38}]
-# a pmos cell with no bottom contact row starts at its nwell, 0.31 below the diffusion
-set turn_bottom [expr {$y_band + 0.31}]
+set unit_l [expr {$unit(l) + $contact_column}]
+# a pmos cell with no bottom contact row starts at its nwell, below the diffusion
+set turn_bottom [expr {$y_band + $well_offset}]
 set y_copy [expr {$turn_bottom + 1.0}]
 set y_turn [expr {$turn_bottom + 2.0}]
 set x_unit_source [expr {$x_unit - $unit_l / 2.0}]
@@ -381,7 +389,7 @@ tap ps [expr {$x_unit - 2.0}] [expr {$x_unit + 0.2}] $y_ntap
 vline metal1 $x_unit_source $y_ntap [expr {$turn_bottom + 0.5}]
 vline metal2 $x_unit $y_gate $y_ntap
 stack $x_unit $y_ntap 1 2
-set y_nbias [expr {$y_band + [height $unit_cell] - 0.15}]
+set y_nbias [expr {$y_band + [height $unit_cell] - $gate_row}]
 hline metal1 [expr {$x_unit - 0.3}] [expr {$x_unit + 0.3}] $y_nbias 0.21
 text NBIAS metal1 $x_unit $y_nbias
 set turn_x {}
@@ -401,7 +409,7 @@ for {set c 0} {$c <= $nf_turn} {incr c} {
 stack $x_unit_drain $y_turn 1 2
 hline metal2 $x_unit_drain [lindex $turn_x end] $y_turn 0.3
 hline metal2 [lindex $copy_x 0] [lindex $copy_x end] $y_copy 0.3
-set y_turn_gate [expr {$y_band + [height $turn_cell] - 0.15}]
+set y_turn_gate [expr {$y_band + [height $turn_cell] - $gate_row}]
 vline metal2 [lindex $turn_x 0] $y_turn $y_turn_gate
 stack [lindex $turn_x 0] $y_turn_gate 1 2 1
 vline metal2 [lindex $copy_x 0] $y_copy $y_ntail
@@ -413,7 +421,7 @@ set repc_bottom [expr {$band_top - [height $repc_cell]}]
 place $repp_cell $x_repp $repp_bottom
 place $repc_cell $x_repc $repc_bottom
 set nf_repc $repc(ng)
-set y_repc_mid [expr {$repc_bottom + 0.31 + double($repc(w)) / $repc(ng) / 2.0}]
+set y_repc_mid [expr {$repc_bottom + $well_offset + double($repc(w)) / $repc(ng) / 2.0}]
 set y_repc_drain [expr {$repc_bottom - 0.8}]
 set y_level [expr {$repc_bottom - 1.6}]
 set repc_drains {}
