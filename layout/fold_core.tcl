@@ -33,6 +33,12 @@ snap internal
 load fold_core
 
 # helpers
+# a failed check must stop make, and Magic exits 0 on a script error
+proc fail {message} {
+    puts stderr $message
+    exit 1
+}
+
 proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
 proc rect_box {x1 y1 x2 y2} { box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2] }
@@ -305,13 +311,20 @@ place $src_cell $x_src $y_band
 place $src_dummy $x_dummy(0) $y_band
 place $src_dummy $x_dummy(1) $y_band
 set nodes {IA IAN IB IBN}
-set parity [expr {$source(ng) % 2 ? 0 : 1}]
-set need {}
-foreach node $nodes { lappend need $source(ng) }
+if {$source(ng) % 2} { fail "the source rows need an even finger count" }
 
-# ends of each row go to one node each, the rest in mirrored order rotated by row
-set order {0 1 2 3 3 2 1 0}
-set slot 0
+# drain columns from the left, two fingers each (A IA, a IAN, B IB, b IBN)
+# row 1 is row 0 reversed, so every node is point-symmetric about the array centre
+set drain_table {
+    ABbaabBAABbaabBAABbaabBAABbaabBAABbaabBAABba
+    abBAABbaabBAABbaabBAABbaabBAABbaabBAABbaabBA
+}
+array set letter {A IA a IAN B IB b IBN}
+foreach node $nodes {
+    set fingers($node) 0
+    set moment_x($node) 0.0
+    set moment_y($node) 0.0
+}
 for {set r 0} {$r < 2} {incr r} {
     set yb [row_bottom $y_band $fw_src $r]
     set y_vdd [expr {$yb + $fw_src - 0.8}]
@@ -320,28 +333,33 @@ for {set r 0} {$r < 2} {incr r} {
     set vdd_x2 [column $x_dummy(1) $source(l) 2 2]
     hline metal2 $vdd_x1 $vdd_x2 $y_vdd 0.3
     foreach side {0 1} { for {set c 0} {$c <= 2} {incr c} { stack [column $x_dummy($side) $source(l) 2 $c] $y_vdd 1 2 } }
+    set row [lindex $drain_table $r]
+    if {[string length $row] != $nf_src / 2} { fail "source row $r lists [string length $row] drains, not [expr {$nf_src / 2}]" }
     for {set c 0} {$c <= $nf_src} {incr c} {
         set xc [column $x_src $source(l) $nf_src $c]
-        if {$c % 2 != $parity} {
+        if {$c % 2 == 0} {
             stack $xc $y_vdd 1 2
             continue
         }
-        set fingers [expr {($c == 0 || $c == $nf_src) ? 1 : 2}]
-        if {$fingers == 1} {
-            set node [expr {2 * $r + ($c == 0 ? 0 : 1)}]
-        } else {
-            set node [lindex $order [expr {($slot + $r) % 8}]]
-            incr slot
-            for {set tries 0} {[lindex $need $node] < $fingers + ([lindex $need $node] % 2) && $tries < 4} {incr tries} {
-                set node [expr {($node + 1) % 4}]
-            }
-        }
-        lset need $node [expr {[lindex $need $node] - $fingers}]
-        stack $xc $y_src($r,$node) 1 3
-        lappend src_drains($r,$node) $xc
+        set node $letter([string index $row [expr {$c / 2}]])
+        set i [lsearch $nodes $node]
+        stack $xc $y_src($r,$i) 1 3
+        lappend src_drains($r,$i) $xc
+        incr fingers($node) 2
+        set moment_x($node) [expr {$moment_x($node) + 2 * $xc}]
+        set moment_y($node) [expr {$moment_y($node) + 2 * ($yb + $fw_src / 2.0)}]
     }
 }
-foreach node $nodes { if {[lindex $need [lsearch $nodes $node]] != 0} { error "source $node left with [lindex $need [lsearch $nodes $node]] fingers" } }
+
+# centroid check, a tenth of a finger pitch
+set tolerance [expr {0.1 * ($source(l) + $contact_column)}]
+set y_centre [expr {([row_bottom $y_band $fw_src 0] + [row_bottom $y_band $fw_src 1] + $fw_src) / 2.0}]
+foreach node $nodes {
+    if {$fingers($node) != $source(ng)} { fail "source $node has $fingers($node) fingers, not $source(ng)" }
+    set dx [expr {$moment_x($node) / $fingers($node) - $x_src}]
+    set dy [expr {$moment_y($node) / $fingers($node) - $y_centre}]
+    if {hypot($dx, $dy) > $tolerance} { fail [format "source %s centroid is %.3f um from the array centre" $node [expr {hypot($dx, $dy)}]] }
+}
 
 # risers from the pair row into both source rows
 set mid $source(ng)
