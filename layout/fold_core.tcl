@@ -320,6 +320,9 @@ set drain_table {
     abBAABbaabBAABbaabBAABbaabBAABbaabBAABbaabBA
 }
 array set letter {A IA a IAN B IB b IBN}
+
+# summing lines over each row, mirrored in row 1, with a VDD line between the folders
+set source_tracks {{IA IAN VDD IB IBN} {IBN IB VDD IAN IA}}
 foreach node $nodes {
     set fingers($node) 0
     set moment_x($node) 0.0
@@ -328,7 +331,11 @@ foreach node $nodes {
 for {set r 0} {$r < 2} {incr r} {
     set yb [row_bottom $y_band $fw_src $r]
     set y_vdd [expr {$yb + $fw_src - 0.8}]
-    for {set i 0} {$i < 4} {incr i} { set y_src($r,$i) [expr {$yb + 0.8 + ($fw_src - 2.0) / 4.0 * $i}] }
+    foreach name [lindex $source_tracks $r] k {0 1 2 3 4} {
+        set y [expr {$yb + 0.8 + $k * ($fw_src - 2.8) / 4.0}]
+        if {$name eq "VDD"} { set y_shield $y } else { set y_src($r,[lsearch $nodes $name]) $y }
+    }
+    hline metal3 [column $x_src $source(l) $nf_src 0] [column $x_src $source(l) $nf_src $nf_src] $y_shield
     set vdd_x1 [column $x_dummy(0) $source(l) 2 0]
     set vdd_x2 [column $x_dummy(1) $source(l) 2 2]
     hline metal2 $vdd_x1 $vdd_x2 $y_vdd 0.3
@@ -339,6 +346,7 @@ for {set r 0} {$r < 2} {incr r} {
         set xc [column $x_src $source(l) $nf_src $c]
         if {$c % 2 == 0} {
             stack $xc $y_vdd 1 2
+            stack $xc $y_shield 1 3
             continue
         }
         set node $letter([string index $row [expr {$c / 2}]])
