@@ -137,7 +137,7 @@ foreach key {cap lcap} {
     delete
 }
 
-# floorplan: one column a pair and its tail, dummies at both ends and between the folders
+# floorplan: one column a pair and its tail, dummies at both ends and in the middle
 set columns [expr {2 * $pairs + 3}]
 set centre [expr {$pairs + 1}]
 set half_tail [expr {($tail(l) + $contact_column) / 2.0}]
@@ -155,8 +155,12 @@ set pair_bottom [expr {$y_pair + 0.18}]
 set pair_top [expr {$pair_bottom + $fw_pair}]
 set y_gate [expr {$y_pair + [height $pair_cell] - $gate_row}]
 set y_tailbar [expr {$pair_bottom + 0.8}]
-set y_line(0) [expr {$pair_bottom + 1.8}]
-set y_line(1) [expr {$pair_top - 0.9}]
+# summing lines over the pair drains, both folders mirrored about a VDD line
+set sum_tracks {IA IAN VDD IBN IB}
+foreach name $sum_tracks k {0 1 2 3 4} {
+    set y [expr {$pair_bottom + 1.5 + $k * ($fw_pair - 2.5) / 4.0}]
+    if {$name eq "VDD"} { set y_sum_shield $y } else { set y_sum($name) $y }
+}
 set y_track(p) [expr {$y_gate + 0.6}]
 set y_track(n) [expr {$y_gate + 1.2}]
 set y_jog [expr {$y_gate + 1.7}]
@@ -232,15 +236,10 @@ for {set j 0} {$j < $columns} {incr j} {
         continue
     }
 
-    # folder A on odd taps, folder B on even taps
-    if {$j < $centre} {
-        set k [expr {$j - 1}]
-        set input [expr {2 * $k + 1}]
-    } else {
-        set k [expr {$j - $centre - 1}]
-        set input [expr {2 * $k}]
-    }
-    set folder [expr {$j < $centre ? "A" : "B"}]
+    # pairs in tap order, folder B on even taps and folder A on odd ones
+    set input [expr {$j < $centre ? $j - 1 : $j - 2}]
+    set folder_nodes [expr {$input % 2 ? {IA IAN} : {IB IBN}}]
+    set k [expr {$input / 2}]
 
     # tail node
     for {set c 0} {$c <= $nf_pair} {incr c 2} { stack [column $x $pair(l) $nf_pair $c] $y_tailbar 1 2 }
@@ -251,8 +250,9 @@ for {set j 0} {$j < $columns} {incr j} {
         set device [pattern $d]
         set line [expr {($device + $k) % 2}]
         set xd [column $x $pair(l) $nf_pair [expr {2 * $d + 1}]]
-        stack $xd $y_line($line) 1 3
-        lappend drains($folder,$line) $xd
+        set node [lindex $folder_nodes $line]
+        stack $xd $y_sum($node) 1 3
+        lappend drains($node) $xd
     }
 
     # gates, each drain's two fingers joined at the top, then to its device's track
@@ -277,14 +277,13 @@ set x_riser(IA)  [expr {[xcol $centre] - $half_tail - 1.8}]
 set x_riser(IAN) [expr {[xcol $centre] - $half_tail - 1.1}]
 set x_riser(IB)  [expr {[xcol $centre] + $half_tail + 1.1}]
 set x_riser(IBN) [expr {[xcol $centre] + $half_tail + 1.8}]
-foreach folder {A B} nodes {{IA IAN} {IB IBN}} {
-    foreach line {0 1} node $nodes {
-        set xs [lsort -real [concat $drains($folder,$line) $x_riser($node)]]
-        hline metal3 [lindex $xs 0] [lindex $xs end] $y_line($line)
-        stack $x_riser($node) $y_line($line) 3 4
-        text $node metal3 [expr {[lindex $xs 0] + 0.6}] $y_line($line)
-    }
+foreach node {IA IAN IB IBN} {
+    set xs [lsort -real [concat $drains($node) $x_riser($node)]]
+    hline metal3 [lindex $xs 0] [lindex $xs end] $y_sum($node)
+    stack $x_riser($node) $y_sum($node) 3 4
+    text $node metal3 [expr {[lindex $xs 0] + 0.6}] $y_sum($node)
 }
+hline metal3 [xcol 0] [xcol [expr {$columns - 1}]] $y_sum_shield
 
 # pmos band: nwell with its tie below, every source on VDD through m1 or m2
 set x_src [xcol $centre]
@@ -305,6 +304,12 @@ rect nwell $nwell_x1 [expr {$y_ntap - 0.6}] $nwell_x2 [expr {$band_top - 0.06}]
 tap ns [expr {$nwell_x1 + 0.5}] [expr {$nwell_x2 - 0.5}] $y_ntap
 hline metal1 [expr {$nwell_x2 - 0.5}] [expr {$x_lcap - 1.0}] $y_ntap 0.4
 text VDD metal1 [expr {$nwell_x2 + 1.0}] $y_ntap
+
+# the summing lines' VDD line, tied to the band's tie
+set x_shield [expr {$nwell_x2 + 1.0}]
+stack $x_shield $y_ntap 1 4
+vline metal4 $x_shield $y_sum_shield $y_ntap
+stack $x_shield $y_sum_shield 3 4
 
 # summing-node sources, two rows, drains shared by two fingers
 place $src_cell $x_src $y_band
@@ -373,7 +378,7 @@ foreach node $nodes {
 set mid $source(ng)
 foreach node $nodes offset {-8 -2 2 8} {
     set x_top [column $x_src $source(l) $nf_src [expr {$mid + $offset}]]
-    set y_low [expr {[lsearch $nodes $node] % 2 ? $y_line(1) : $y_line(0)}]
+    set y_low $y_sum($node)
     vline metal4 $x_riser($node) $y_low $y_jog 0.3
     hline metal4 $x_riser($node) $x_top $y_jog 0.3
     vline metal4 $x_top $y_jog $y_src(1,[lsearch $nodes $node]) 0.3
@@ -398,7 +403,14 @@ foreach side {0 1} {
 
 # bias line for the sources: replica tail drain up to the sources' gates
 set y_psrc [expr {$band_top - $gate_row}]
-vline metal3 $x_psrc $y_psrc0 [expr {$y_band + $gate_row}]
+# psrc crosses the summing lines on metal4, below the risers' jogs
+set y_cross0 [expr {$y_sum(IA) - 0.6}]
+set y_cross1 [expr {$y_sum(IB) + 0.6}]
+vline metal3 $x_psrc $y_psrc0 $y_cross0
+stack $x_psrc $y_cross0 3 4
+vline metal4 $x_psrc $y_cross0 $y_cross1
+stack $x_psrc $y_cross1 3 4
+vline metal3 $x_psrc $y_cross1 [expr {$y_band + $gate_row}]
 stack $x_psrc [expr {$y_band + $gate_row}] 1 3 1
 
 # tail line: nbias unit, pmos turn-around and copy interleaved, tail diode in the array
