@@ -117,7 +117,7 @@ set nf_turn [expr {2 * $turn(ng)}]
 set nf_src  [expr {2 * $source(ng)}]
 set centre_rows [expr {$diode(ng) + $rept(ng)}]
 
-set pair_cell [make pair sg13_lv_nmos w $fw_pair l $pair(l) nf $nf_pair topc 1 botc 0]
+set pair_cell [make pair sg13_lv_nmos w $fw_pair l $pair(l) nf [expr {$nf_pair + 2}] topc 1 botc 0]
 set tail_cell [make tail sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $tail(ng) poverlap 1]
 set centre_cell [make centre sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $centre_rows poverlap 1]
 set src_cell [make src sg13_lv_pmos w $fw_src l $source(l) nf $nf_src m 2 poverlap 1 conn_gates 1]
@@ -227,9 +227,11 @@ for {set j 0} {$j < $columns} {incr j} {
     set xl [expr {$x - $half_tail}]
     if {$j == 0 || $j == $centre || $j == $columns - 1} {
         # dummy pair on VSS
+        # the outer columns reach VSS through the gate line, clear of the ntail riser beside them
         for {set c 0} {$c <= $nf_pair} {incr c} { stack [column $x $pair(l) $nf_pair $c] $y_tailbar 1 2 }
         hline metal2 [column $x $pair(l) $nf_pair 0] [column $x $pair(l) $nf_pair $nf_pair] $y_tailbar 0.3
-        hline metal1 [expr {[column $x $pair(l) $nf_pair 0] + 0.2}] [expr {[column $x $pair(l) $nf_pair $nf_pair] - 0.2}] $y_gate 0.21
+        foreach c [list -1 [expr {$nf_pair + 1}]] { vline metal1 [column $x $pair(l) $nf_pair $c] [expr {$pair_bottom + $fw_pair / 2.0}] $y_gate 0.3 }
+        hline metal1 [column $x $pair(l) $nf_pair -1] [column $x $pair(l) $nf_pair [expr {$nf_pair + 1}]] $y_gate 0.21
         stack $x $y_gate 1 2 1
         stack $x $y_tap1 1 2
         vline metal2 $x $y_gate $y_tap1
@@ -243,7 +245,17 @@ for {set j 0} {$j < $columns} {incr j} {
 
     # tail node
     for {set c 0} {$c <= $nf_pair} {incr c 2} { stack [column $x $pair(l) $nf_pair $c] $y_tailbar 1 2 }
-    hline metal2 [expr {$xl - 0.15}] [column $x $pair(l) $nf_pair $nf_pair] $y_tailbar 0.3
+    set x_outer(0) [column $x $pair(l) $nf_pair -1]
+    set x_outer(1) [column $x $pair(l) $nf_pair [expr {$nf_pair + 1}]]
+    hline metal2 [expr {min($xl - 0.15, $x_outer(0))}] $x_outer(1) $y_tailbar 0.3
+
+    # end dummies, gate and both sides on the tail node
+    foreach side {0 1} step {0.5 -0.5} {
+        set x_dummy_gate [expr {$x_outer($side) + $step * $pair_l}]
+        stack $x_outer($side) $y_tailbar 1 2
+        vline metal1 $x_outer($side) [expr {$pair_bottom + $fw_pair / 2.0}] $y_gate 0.3
+        hline metal1 $x_outer($side) [expr {$x_dummy_gate + ($step > 0 ? 0.215 : -0.215)}] $y_gate 0.21
+    }
 
     # drains to the summing lines, the p device on the first line in even pairs
     for {set d 0} {$d < $pair(ng)} {incr d} {
