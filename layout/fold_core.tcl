@@ -122,7 +122,7 @@ set tail_cell [make tail sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $tail(ng) pov
 set centre_cell [make centre sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $centre_rows poverlap 1]
 set src_cell [make src sg13_lv_pmos w $fw_src l $source(l) nf $nf_src m 2 poverlap 1 conn_gates 1]
 set src_dummy [make srcdummy sg13_lv_pmos w $fw_src l $source(l) nf 2 m 2 poverlap 1 conn_gates 1]
-set turn_cell [make turn sg13_lv_pmos w [expr {double($turn(w)) / $turn(ng)}] l $turn(l) nf $nf_turn conn_gates 1 topc 1 botc 0]
+set turn_cell [make turn sg13_lv_pmos w [expr {double($turn(w)) / $turn(ng)}] l $turn(l) nf [expr {$nf_turn + 2}] topc 1 botc 0]
 set unit_cell [make unit sg13_lv_nmos w [expr {double($unit(w)) / $unit(ng)}] l $unit(l) nf $unit(ng) topc 1 botc 0]
 set repp_cell [make repp sg13_lv_pmos w [expr {double($repp(w)) / $repp(ng)}] l $repp(l) nf $repp(ng) conn_gates 1 topc 1 botc 0]
 set repc_cell [make repc sg13_lv_pmos w [expr {double($repc(w)) / $repc(ng)}] l $repc(l) nf $repc(ng) conn_gates 1 topc 1 botc 0]
@@ -462,6 +462,16 @@ hline metal2 [lindex $copy_x 0] [lindex $copy_x end] $y_copy 0.3
 set y_turn_gate [expr {$y_band + [height $turn_cell] - $gate_row}]
 vline metal2 [lindex $turn_x 0] $y_turn $y_turn_gate
 stack [lindex $turn_x 0] $y_turn_gate 1 2 1
+set turn_l [expr {$turn(l) + $contact_column}]
+hline metal1 [expr {[column $x_turn $turn(l) $nf_turn 0.5] - 0.215}] [expr {[column $x_turn $turn(l) $nf_turn [expr {$nf_turn - 0.5}]] + 0.215}] $y_turn_gate 0.21
+
+# end dummies of the turn-around, every terminal on VDD
+foreach c [list -1 [expr {$nf_turn + 1}]] step {0.5 -0.5} {
+    set xc [column $x_turn $turn(l) $nf_turn $c]
+    set x_dummy_gate [expr {$xc + $step * $turn_l}]
+    vline metal1 $xc $y_ntap $y_turn_gate
+    hline metal1 $xc [expr {$x_dummy_gate + ($step > 0 ? 0.215 : -0.215)}] $y_turn_gate 0.21
+}
 vline metal2 [lindex $copy_x 0] $y_copy $y_ntail
 hline metal2 [lindex $copy_x 0] $x_ntail $y_ntail 0.3
 
