@@ -9,11 +9,10 @@ array set diode  {w 12  l 8   ng 2}
 array set rept   {w 12  l 8   ng 2}
 array set unit   {w 8   l 2   ng 1}
 array set turn   {w 32  l 2   ng 4}
-array set source {w 352 l 0.8 ng 44}
+array set source {w 120 l 1.6 ng 15}
 array set repc   {w 29.4 l 0.4 ng 42}
-array set repp   {w 24  l 0.8 ng 3}
+array set repp   {w 8   l 1.6 ng 1}
 array set cap    {w 36  l 36}
-array set lcap   {w 18  l 18}
 
 # generator pitches: a finger's column pitch is its length plus the contact column, and the
 # rows of an m > 1 cell are its finger width plus the row gap apart
@@ -126,7 +125,7 @@ set turn_cell [make turn sg13_lv_pmos w [expr {double($turn(w)) / $turn(ng)}] l 
 set unit_cell [make unit sg13_lv_nmos w [expr {double($unit(w)) / $unit(ng)}] l $unit(l) nf $unit(ng) topc 1 botc 0]
 set repp_cell [make repp sg13_lv_pmos w [expr {double($repp(w)) / $repp(ng)}] l $repp(l) nf $repp(ng) conn_gates 1 topc 1 botc 0]
 set repc_cell [make repc sg13_lv_pmos w [expr {double($repc(w)) / $repc(ng)}] l $repc(l) nf $repc(ng) conn_gates 1 topc 1 botc 0]
-foreach key {cap lcap} {
+foreach key {cap} {
     upvar 0 $key dims
     box values 0 0 0 0
     magic::gencell sg13g2::cap_cmim ${key}_proto w $dims(w) l $dims(l) wmax $dims(w) lmax $dims(l) doports 0
@@ -309,12 +308,11 @@ set x_repp [expr {$x_dummy(0) - $dummy_w / 2.0 - 1.0 - [width $repp_cell] / 2.0}
 set x_repc [expr {$x_repp - [width $repp_cell] / 2.0 - 1.5 - [width $repc_cell] / 2.0}]
 set x_turn [expr {$x_repc - [width $repc_cell] / 2.0 - 1.5 - [width $turn_cell] / 2.0}]
 set x_cap [expr {$x_dummy(1) + $dummy_w / 2.0 + 4.0}]
-set x_lcap [expr {$x_cap + [width $cap_cell] + 6.0}]
 set nwell_x1 [expr {$x_turn - [width $turn_cell] / 2.0 - 0.5}]
 set nwell_x2 [expr {$x_dummy(1) + $dummy_w / 2.0}]
 rect nwell $nwell_x1 [expr {$y_ntap - 0.6}] $nwell_x2 [expr {$band_top - 0.06}]
 tap ns [expr {$nwell_x1 + 0.5}] [expr {$nwell_x2 - 0.5}] $y_ntap
-hline metal1 [expr {$nwell_x2 - 0.5}] [expr {$x_lcap - 1.0}] $y_ntap 0.4
+hline metal1 [expr {$nwell_x2 - 0.5}] [expr {$x_cap - 1.0}] $y_ntap 0.4
 text VDD metal1 [expr {$nwell_x2 + 1.0}] $y_ntap
 
 # the summing lines' VDD line, tied to the band's tie
@@ -328,15 +326,19 @@ place $src_cell $x_src $y_band
 place $src_dummy $x_dummy(0) $y_band
 place $src_dummy $x_dummy(1) $y_band
 set nodes {IA IAN IB IBN}
-if {$source(ng) % 2} { fail "the source rows need an even finger count" }
 
-# drain columns from the left, two fingers each (A IA, a IAN, B IB, b IBN)
-# row 1 is row 0 reversed, so every node is point-symmetric about the array centre
+# drain columns from the left (A IA, a IAN, B IB, b IBN)
+# an odd finger count puts drains on both ends of a row, one finger each, and leaves every
+# node one finger more in one row than in the other. Each node takes one end finger, and the
+# folders split the rows the other way round, so IA and IAN (and IB and IBN) share a y centroid.
 set drain_table {
-    ABbaabBAABbaabBAABbaabBAABbaabBAABbaabBAABba
-    abBAABbaabBAABbaabBAABbaabBAABbaabBAABbaabBA
+    BabABbbaABaAaABb
+    aAbBBAaaAbBbBabA
 }
 array set letter {A IA a IAN B IB b IBN}
+set parity [expr {$source(ng) % 2 ? 0 : 1}]
+set drain_columns [expr {$nf_src / 2 + 1 - $parity}]
+set source_l [expr {$source(l) + $contact_column}]
 
 # summing lines over each row, mirrored in row 1, with a VDD line between the folders
 set source_tracks {{IA IAN VDD IB IBN} {IBN IB VDD IAN IA}}
@@ -358,10 +360,10 @@ for {set r 0} {$r < 2} {incr r} {
     hline metal2 $vdd_x1 $vdd_x2 $y_vdd 0.3
     foreach side {0 1} { for {set c 0} {$c <= 2} {incr c} { stack [column $x_dummy($side) $source(l) 2 $c] $y_vdd 1 2 } }
     set row [lindex $drain_table $r]
-    if {[string length $row] != $nf_src / 2} { fail "source row $r lists [string length $row] drains, not [expr {$nf_src / 2}]" }
+    if {[string length $row] != $drain_columns} { fail "source row $r lists [string length $row] drains, not $drain_columns" }
     for {set c 0} {$c <= $nf_src} {incr c} {
         set xc [column $x_src $source(l) $nf_src $c]
-        if {$c % 2 == 0} {
+        if {$c % 2 != $parity} {
             stack $xc $y_vdd 1 2
             stack $xc $y_shield 1 3
             continue
@@ -370,20 +372,36 @@ for {set r 0} {$r < 2} {incr r} {
         set i [lsearch $nodes $node]
         stack $xc $y_src($r,$i) 1 3
         lappend src_drains($r,$i) $xc
-        incr fingers($node) 2
-        set moment_x($node) [expr {$moment_x($node) + 2 * $xc}]
-        set moment_y($node) [expr {$moment_y($node) + 2 * ($yb + $fw_src / 2.0)}]
+        # an end drain has its one finger on the inner side
+        if {$c == 0} {
+            set count 1
+            set x_finger [expr {$xc + $source_l / 2.0}]
+        } elseif {$c == $nf_src} {
+            set count 1
+            set x_finger [expr {$xc - $source_l / 2.0}]
+        } else {
+            set count 2
+            set x_finger $xc
+        }
+        incr fingers($node) $count
+        set moment_x($node) [expr {$moment_x($node) + $count * $x_finger}]
+        set moment_y($node) [expr {$moment_y($node) + $count * ($yb + $fw_src / 2.0)}]
     }
 }
 
 # centroid check, a tenth of a finger pitch
-set tolerance [expr {0.1 * ($source(l) + $contact_column)}]
+# with an odd count one finger of row imbalance is unavoidable, so y allows that much more
+set tolerance [expr {0.1 * $source_l}]
+set y_allowance [expr {($source(ng) % 2) * ($fw_src + $row_gap) / (2.0 * $source(ng))}]
 set y_centre [expr {([row_bottom $y_band $fw_src 0] + [row_bottom $y_band $fw_src 1] + $fw_src) / 2.0}]
 foreach node $nodes {
     if {$fingers($node) != $source(ng)} { fail "source $node has $fingers($node) fingers, not $source(ng)" }
     set dx [expr {$moment_x($node) / $fingers($node) - $x_src}]
     set dy [expr {$moment_y($node) / $fingers($node) - $y_centre}]
-    if {hypot($dx, $dy) > $tolerance} { fail [format "source %s centroid is %.3f um from the array centre" $node [expr {hypot($dx, $dy)}]] }
+    if {abs($dx) > $tolerance || abs($dy) > $y_allowance + $tolerance} {
+        fail [format "source %s centroid is off the array centre by %.3f um in x and %.3f um in y" $node $dx $dy]
+    }
+    puts [format "source %s centroid %+.3f %+.3f um" $node $dx $dy]
 }
 
 # risers from the pair row into both source rows
@@ -522,13 +540,7 @@ stack $x_repp $y_psrc 1 3 1
 stack $x_src $y_psrc 1 3 1
 hline metal3 $x_repc_riser [expr {$x_cap - 2.5}] $y_psrc
 
-# level line over the band to its capacitor
-set x_level [lindex $repp_level end]
-set y_level_line [expr {$band_top + 1.0}]
-vline metal2 $x_level $y_level $y_level_line
-stack $x_level $y_level_line 2 3
-hline metal3 $x_level [expr {$x_lcap - 2.5}] $y_level_line
-text LEVEL metal3 [expr {$x_level + 0.6}] $y_level_line
+text LEVEL metal2 [expr {[lindex $repc_sources 0] + 0.6}] $y_level
 
 # psrc hold capacitor, bottom plate on VDD through a tab, top plate reached from the left
 place $cap_cell [expr {$x_cap + [width $cap_cell] / 2.0}] [expr {$y_band - 1.2}]
@@ -538,18 +550,6 @@ stack [expr {$x_cap - 2.5}] $y_psrc 3 5
 rect metal5 [expr {$x_cap - 3.0}] [expr {$y_psrc - 0.5}] [expr {$x_cap - 2.0}] [expr {$y_psrc + 0.5}]
 rect metal6 [expr {$x_cap - 3.7}] [expr {$y_psrc - 1.2}] [expr {$x_cap + 2.0}] [expr {$y_psrc + 1.2}]
 rect via5 [expr {$x_cap - 2.95}] [expr {$y_psrc - 0.45}] [expr {$x_cap - 2.05}] [expr {$y_psrc + 0.45}]
-
-# level capacitor beside it, plates tied the same way
-set y_lcap [expr {$y_band + 9.0}]
-place $lcap_cell [expr {$x_lcap + [width $lcap_cell] / 2.0}] [expr {$y_band - 1.2}]
-rect metal5 [expr {$x_lcap - 2.5}] [expr {$y_ntap - 0.5}] [expr {$x_lcap + 0.1}] [expr {$y_ntap + 0.5}]
-stack [expr {$x_lcap - 1.5}] $y_ntap 1 5
-vline metal3 [expr {$x_lcap - 2.5}] $y_lcap $y_level_line
-stack [expr {$x_lcap - 2.5}] $y_level_line 3 3
-stack [expr {$x_lcap - 2.5}] $y_lcap 3 5
-rect metal5 [expr {$x_lcap - 3.0}] [expr {$y_lcap - 0.5}] [expr {$x_lcap - 2.0}] [expr {$y_lcap + 0.5}]
-rect metal6 [expr {$x_lcap - 3.7}] [expr {$y_lcap - 1.2}] [expr {$x_lcap + 2.0}] [expr {$y_lcap + 1.2}]
-rect via5 [expr {$x_lcap - 2.95}] [expr {$y_lcap - 0.45}] [expr {$x_lcap - 2.05}] [expr {$y_lcap + 0.45}]
 
 select top cell
 puts "fold_core [box values]"
