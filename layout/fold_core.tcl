@@ -328,9 +328,9 @@ place $src_dummy $x_dummy(1) $y_band
 set nodes {IA IAN IB IBN}
 
 # drain columns from the left (A IA, a IAN, B IB, b IBN)
-# an odd finger count puts drains on both ends of a row, one finger each, and leaves every
-# node one finger more in one row than in the other. Each node takes one end finger, and the
-# folders split the rows the other way round, so IA and IAN (and IB and IBN) share a y centroid.
+# an odd finger count puts a one-finger drain at each end of a row and leaves every node one
+# finger more in one row than in the other. each node takes one end, and the two folders lean
+# to opposite rows, so IA and IAN (and IB and IBN) keep a common y centroid.
 set drain_table {
     BabABbbaABaAaABb
     aAbBBAaaAbBbBabA
