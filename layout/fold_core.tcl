@@ -10,9 +10,17 @@ array set rept   {w 12  l 8   ng 2}
 array set unit   {w 8   l 2   ng 1}
 array set turn   {w 32  l 2   ng 4}
 array set source {w 120 l 1.6 ng 15}
+array set repc   {w 29.4 l 0.4 ng 42}
 array set repp   {w 8   l 1.6 ng 1}
-array set res    {w 1   l 60}
 array set cap    {w 36  l 36}
+
+# generator pitches: a finger's column pitch is its length plus the contact column, and the
+# rows of an m > 1 cell are its finger width plus the row gap apart
+set contact_column 0.38
+set row_gap 0.44
+set row_offset 0.37
+set gate_row 0.15
+set well_offset 0.31
 
 set out build/layout
 file mkdir $out
@@ -24,9 +32,15 @@ snap internal
 load fold_core
 
 # helpers
-proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+# a failed check must stop make, and Magic exits 0 on a script error
+proc fail {message} {
+    puts stderr $message
+    exit 1
+}
 
-proc rect_box {x1 y1 x2 y2} { box values [snap $x1] [snap $y1] [snap $x2] [snap $y2] }
+proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect_box {x1 y1 x2 y2} { box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2] }
 
 proc rect {layer x1 y1 x2 y2} {
     rect_box $x1 $y1 $x2 $y2
@@ -62,7 +76,7 @@ proc tap {kind x1 x2 y} {
 }
 
 proc text {name layer x y} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
     label $name c $layer
 }
 
@@ -83,7 +97,7 @@ proc place {def cx by {orient 0}} {
     global size
     lassign $size($def) w h
     if {$orient == 90} { lassign [list $h $w] w h }
-    box values [snap [expr {$cx - $w / 2.0}]] [snap $by] [snap [expr {$cx + $w / 2.0}]] [snap [expr {$by + $h}]]
+    box values [on_grid [expr {$cx - $w / 2.0}]] [on_grid $by] [on_grid [expr {$cx + $w / 2.0}]] [on_grid [expr {$by + $h}]]
     if {$orient == 90} { getcell $def 90 } else { getcell $def }
 }
 
@@ -91,7 +105,7 @@ proc height {def} { global size; return [lindex $size($def) 1] }
 proc width {def} { global size; return [lindex $size($def) 0] }
 
 # column x of a generator cell with nf fingers of length l, centred on cx
-proc column {cx l nf c} { return [expr {$cx + ($c - $nf / 2.0) * ($l + 0.38)}] }
+proc column {cx l nf c} { global contact_column; return [expr {$cx + ($c - $nf / 2.0) * ($l + $contact_column)}] }
 
 # kit cells
 set fw_pair [expr {double($pair(w)) / $pair(ng)}]
@@ -102,33 +116,30 @@ set nf_turn [expr {2 * $turn(ng)}]
 set nf_src  [expr {2 * $source(ng)}]
 set centre_rows [expr {$diode(ng) + $rept(ng)}]
 
-set pair_cell [make pair sg13_lv_nmos w $fw_pair l $pair(l) nf $nf_pair topc 1 botc 0]
+set pair_cell [make pair sg13_lv_nmos w $fw_pair l $pair(l) nf [expr {$nf_pair + 2}] topc 1 botc 0]
 set tail_cell [make tail sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $tail(ng) poverlap 1]
 set centre_cell [make centre sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $centre_rows poverlap 1]
 set src_cell [make src sg13_lv_pmos w $fw_src l $source(l) nf $nf_src m 2 poverlap 1 conn_gates 1]
 set src_dummy [make srcdummy sg13_lv_pmos w $fw_src l $source(l) nf 2 m 2 poverlap 1 conn_gates 1]
-set turn_cell [make turn sg13_lv_pmos w [expr {double($turn(w)) / $turn(ng)}] l $turn(l) nf $nf_turn conn_gates 1 topc 1 botc 0]
+set turn_cell [make turn sg13_lv_pmos w [expr {double($turn(w)) / $turn(ng)}] l $turn(l) nf [expr {$nf_turn + 2}] topc 1 botc 0]
 set unit_cell [make unit sg13_lv_nmos w [expr {double($unit(w)) / $unit(ng)}] l $unit(l) nf $unit(ng) topc 1 botc 0]
-set repp_cell [make repp sg13_lv_pmos w [expr {double($repp(w)) / $repp(ng)}] l $repp(l) nf $repp(ng) topc 1 botc 0]
-box values 0 0 0 0
-magic::gencell sg13g2::rppd res_proto w $res(w) l $res(l) bar 0 guard 0 doports 0
-set res_cell [instance list celldef res_proto]
-lassign [box values] x1 y1 x2 y2
-set size($res_cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-select cell res_proto
-delete
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim cap_proto w $cap(w) l $cap(l) wmax $cap(w) lmax $cap(l) doports 0
-set cap_cell [instance list celldef cap_proto]
-lassign [box values] x1 y1 x2 y2
-set size($cap_cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-select cell cap_proto
-delete
+set repp_cell [make repp sg13_lv_pmos w [expr {double($repp(w)) / $repp(ng)}] l $repp(l) nf $repp(ng) conn_gates 1 topc 1 botc 0]
+set repc_cell [make repc sg13_lv_pmos w [expr {double($repc(w)) / $repc(ng)}] l $repc(l) nf $repc(ng) conn_gates 1 topc 1 botc 0]
+foreach key {cap} {
+    upvar 0 $key dims
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim ${key}_proto w $dims(w) l $dims(l) wmax $dims(w) lmax $dims(l) doports 0
+    set ${key}_cell [instance list celldef ${key}_proto]
+    lassign [box values] x1 y1 x2 y2
+    set size([set ${key}_cell]) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    select cell ${key}_proto
+    delete
+}
 
-# floorplan: one column a pair and its tail, dummies at both ends and between the folders
+# floorplan: one column a pair and its tail, dummies at both ends and in the middle
 set columns [expr {2 * $pairs + 3}]
 set centre [expr {$pairs + 1}]
-set half_tail [expr {($tail(l) + 0.38) / 2.0}]
+set half_tail [expr {($tail(l) + $contact_column) / 2.0}]
 set pitch [expr {max([width $tail_cell], [width $pair_cell]) + 0.72}]
 proc xcol {j} { global pitch; return [expr {5.0 + $j * $pitch}] }
 set left [expr {[xcol 0] - $pitch / 2.0}]
@@ -141,10 +152,14 @@ set y_tap1 [expr {$tail_top + 0.8}]
 set y_pair [expr {$tail_top + 1.6}]
 set pair_bottom [expr {$y_pair + 0.18}]
 set pair_top [expr {$pair_bottom + $fw_pair}]
-set y_gate [expr {$y_pair + [height $pair_cell] - 0.15}]
+set y_gate [expr {$y_pair + [height $pair_cell] - $gate_row}]
 set y_tailbar [expr {$pair_bottom + 0.8}]
-set y_line(0) [expr {$pair_bottom + 1.8}]
-set y_line(1) [expr {$pair_top - 0.9}]
+# summing lines over the pair drains, both folders mirrored about a VDD line
+set sum_tracks {IA IAN VDD IBN IB}
+foreach name $sum_tracks k {0 1 2 3 4} {
+    set y [expr {$pair_bottom + 1.5 + $k * ($fw_pair - 2.5) / 4.0}]
+    if {$name eq "VDD"} { set y_sum_shield $y } else { set y_sum($name) $y }
+}
 set y_track(p) [expr {$y_gate + 0.6}]
 set y_track(n) [expr {$y_gate + 1.2}]
 set y_jog [expr {$y_gate + 1.7}]
@@ -152,7 +167,7 @@ set y_ntail [expr {$y_gate + 2.3}]
 set y_ntap [expr {$y_gate + 3.2}]
 set y_band [expr {$y_gate + 4.0}]
 
-proc row_bottom {y0 w r} { return [expr {$y0 + 0.37 + $r * ($w + 0.44)}] }
+proc row_bottom {y0 w r} { global row_offset row_gap; return [expr {$y0 + $row_offset + $r * ($w + $row_gap)}] }
 
 # substrate taps below, between and above the tail array
 tap ps $left $right $y_tap0
@@ -161,7 +176,7 @@ tap ps $left $right $y_tap1
 # tail array
 set ntail_x1 [expr {[xcol 1] - $half_tail - 0.15}]
 set ntail_x2 [expr {[xcol [expr {$columns - 2}]] + $half_tail + 0.15}]
-hline metal1 $ntail_x1 $ntail_x2 [expr {$tail_top - 0.15}] 0.21
+hline metal1 $ntail_x1 $ntail_x2 [expr {$tail_top - $gate_row}] 0.21
 for {set j 0} {$j < $columns} {incr j} {
     set x [xcol $j]
     set cell [expr {$j == $centre ? $centre_cell : $tail_cell}]
@@ -184,8 +199,8 @@ for {set j 0} {$j < $columns} {incr j} {
         vline metal2 $xl $y_tap0 $y_tap1
         stack $xl $y_tap0 1 2
         stack $xl $y_tap1 1 2
-        stack $x [expr {$tail_top - 0.15}] 1 2 1
-        vline metal2 $x [expr {$tail_top - 0.15}] $y_tap1
+        stack $x [expr {$tail_top - $gate_row}] 1 2 1
+        vline metal2 $x [expr {$tail_top - $gate_row}] $y_tap1
     } elseif {$j == $centre} {
         # replica tail below, tail diode above, both on the tails' gate line
         set y_rept [expr {[row_bottom $y_tail $fw_tail [expr {$rept(ng) - 1}]] + $fw_tail / 2.0}]
@@ -193,7 +208,7 @@ for {set j 0} {$j < $columns} {incr j} {
         stack $xl $y_rept 2 3
         set y_diode [expr {[row_bottom $y_tail $fw_tail $rept(ng)] + $fw_tail / 2.0}]
         vline metal2 $xl [expr {$y_diode - 0.2}] $y_ntail
-        stack $xl [expr {$tail_top - 0.15}] 1 2 1
+        stack $xl [expr {$tail_top - $gate_row}] 1 2 1
         set x_ntail $xl
         set x_psrc $xl
         set y_psrc0 $y_rept
@@ -204,43 +219,51 @@ for {set j 0} {$j < $columns} {incr j} {
 
 # pair row: each pair's fingers ABBA about its tail node, drains shared by two fingers
 proc pattern {k} { return [expr {(($k + 1) / 2) % 2}] }
-set pair_l [expr {$pair(l) + 0.38}]
+set pair_l [expr {$pair(l) + $contact_column}]
 for {set j 0} {$j < $columns} {incr j} {
     set x [xcol $j]
     place $pair_cell $x $y_pair
     set xl [expr {$x - $half_tail}]
     if {$j == 0 || $j == $centre || $j == $columns - 1} {
         # dummy pair on VSS
+        # the outer columns reach VSS through the gate line, clear of the ntail riser beside them
         for {set c 0} {$c <= $nf_pair} {incr c} { stack [column $x $pair(l) $nf_pair $c] $y_tailbar 1 2 }
         hline metal2 [column $x $pair(l) $nf_pair 0] [column $x $pair(l) $nf_pair $nf_pair] $y_tailbar 0.3
-        hline metal1 [expr {[column $x $pair(l) $nf_pair 0] + 0.2}] [expr {[column $x $pair(l) $nf_pair $nf_pair] - 0.2}] $y_gate 0.21
+        foreach c [list -1 [expr {$nf_pair + 1}]] { vline metal1 [column $x $pair(l) $nf_pair $c] [expr {$pair_bottom + $fw_pair / 2.0}] $y_gate 0.3 }
+        hline metal1 [column $x $pair(l) $nf_pair -1] [column $x $pair(l) $nf_pair [expr {$nf_pair + 1}]] $y_gate 0.21
         stack $x $y_gate 1 2 1
         stack $x $y_tap1 1 2
         vline metal2 $x $y_gate $y_tap1
         continue
     }
 
-    # folder A on odd taps, folder B on even taps
-    if {$j < $centre} {
-        set k [expr {$j - 1}]
-        set input [expr {2 * $k + 1}]
-    } else {
-        set k [expr {$j - $centre - 1}]
-        set input [expr {2 * $k}]
-    }
-    set folder [expr {$j < $centre ? "A" : "B"}]
+    # pairs in tap order, folder B on even taps and folder A on odd ones
+    set input [expr {$j < $centre ? $j - 1 : $j - 2}]
+    set folder_nodes [expr {$input % 2 ? {IA IAN} : {IB IBN}}]
+    set k [expr {$input / 2}]
 
     # tail node
     for {set c 0} {$c <= $nf_pair} {incr c 2} { stack [column $x $pair(l) $nf_pair $c] $y_tailbar 1 2 }
-    hline metal2 [expr {$xl - 0.15}] [column $x $pair(l) $nf_pair $nf_pair] $y_tailbar 0.3
+    set x_outer(0) [column $x $pair(l) $nf_pair -1]
+    set x_outer(1) [column $x $pair(l) $nf_pair [expr {$nf_pair + 1}]]
+    hline metal2 [expr {min($xl - 0.15, $x_outer(0))}] $x_outer(1) $y_tailbar 0.3
+
+    # end dummies, gate and both sides on the tail node
+    foreach side {0 1} step {0.5 -0.5} {
+        set x_dummy_gate [expr {$x_outer($side) + $step * $pair_l}]
+        stack $x_outer($side) $y_tailbar 1 2
+        vline metal1 $x_outer($side) [expr {$pair_bottom + $fw_pair / 2.0}] $y_gate 0.3
+        hline metal1 $x_outer($side) [expr {$x_dummy_gate + ($step > 0 ? 0.215 : -0.215)}] $y_gate 0.21
+    }
 
     # drains to the summing lines, the p device on the first line in even pairs
     for {set d 0} {$d < $pair(ng)} {incr d} {
         set device [pattern $d]
         set line [expr {($device + $k) % 2}]
         set xd [column $x $pair(l) $nf_pair [expr {2 * $d + 1}]]
-        stack $xd $y_line($line) 1 3
-        lappend drains($folder,$line) $xd
+        set node [lindex $folder_nodes $line]
+        stack $xd $y_sum($node) 1 3
+        lappend drains($node) $xd
     }
 
     # gates, each drain's two fingers joined at the top, then to its device's track
@@ -265,14 +288,13 @@ set x_riser(IA)  [expr {[xcol $centre] - $half_tail - 1.8}]
 set x_riser(IAN) [expr {[xcol $centre] - $half_tail - 1.1}]
 set x_riser(IB)  [expr {[xcol $centre] + $half_tail + 1.1}]
 set x_riser(IBN) [expr {[xcol $centre] + $half_tail + 1.8}]
-foreach folder {A B} nodes {{IA IAN} {IB IBN}} {
-    foreach line {0 1} node $nodes {
-        set xs [lsort -real [concat $drains($folder,$line) $x_riser($node)]]
-        hline metal3 [lindex $xs 0] [lindex $xs end] $y_line($line)
-        stack $x_riser($node) $y_line($line) 3 4
-        text $node metal3 [expr {[lindex $xs 0] + 0.6}] $y_line($line)
-    }
+foreach node {IA IAN IB IBN} {
+    set xs [lsort -real [concat $drains($node) $x_riser($node)]]
+    hline metal3 [lindex $xs 0] [lindex $xs end] $y_sum($node)
+    stack $x_riser($node) $y_sum($node) 3 4
+    text $node metal3 [expr {[lindex $xs 0] + 0.6}] $y_sum($node)
 }
+hline metal3 [xcol 0] [xcol [expr {$columns - 1}]] $y_sum_shield
 
 # pmos band: nwell with its tie below, every source on VDD through m1 or m2
 set x_src [xcol $centre]
@@ -283,7 +305,8 @@ set x_dummy(1) [expr {$x_src + $src_w / 2.0 + 0.6 + $dummy_w / 2.0}]
 set band_top [expr {$y_band + [height $src_cell]}]
 set x_unit [xcol 0]
 set x_repp [expr {$x_dummy(0) - $dummy_w / 2.0 - 1.0 - [width $repp_cell] / 2.0}]
-set x_turn [expr {$x_repp - [width $repp_cell] / 2.0 - 1.5 - [width $turn_cell] / 2.0}]
+set x_repc [expr {$x_repp - [width $repp_cell] / 2.0 - 1.5 - [width $repc_cell] / 2.0}]
+set x_turn [expr {$x_repc - [width $repc_cell] / 2.0 - 1.5 - [width $turn_cell] / 2.0}]
 set x_cap [expr {$x_dummy(1) + $dummy_w / 2.0 + 4.0}]
 set nwell_x1 [expr {$x_turn - [width $turn_cell] / 2.0 - 0.5}]
 set nwell_x2 [expr {$x_dummy(1) + $dummy_w / 2.0}]
@@ -292,54 +315,100 @@ tap ns [expr {$nwell_x1 + 0.5}] [expr {$nwell_x2 - 0.5}] $y_ntap
 hline metal1 [expr {$nwell_x2 - 0.5}] [expr {$x_cap - 1.0}] $y_ntap 0.4
 text VDD metal1 [expr {$nwell_x2 + 1.0}] $y_ntap
 
+# the summing lines' VDD line, tied to the band's tie
+set x_shield [expr {$nwell_x2 + 1.0}]
+stack $x_shield $y_ntap 1 4
+vline metal4 $x_shield $y_sum_shield $y_ntap
+stack $x_shield $y_sum_shield 3 4
+
 # summing-node sources, two rows, drains shared by two fingers
 place $src_cell $x_src $y_band
 place $src_dummy $x_dummy(0) $y_band
 place $src_dummy $x_dummy(1) $y_band
 set nodes {IA IAN IB IBN}
-set parity [expr {$source(ng) % 2 ? 0 : 1}]
-set need {}
-foreach node $nodes { lappend need $source(ng) }
 
-# ends of each row go to one node each, the rest in mirrored order rotated by row
-set order {0 1 2 3 3 2 1 0}
-set slot 0
+# drain columns from the left (A IA, a IAN, B IB, b IBN)
+# an odd finger count puts a one-finger drain at each end of a row and leaves every node one
+# finger more in one row than in the other. each node takes one end, and the two folders lean
+# to opposite rows, so IA and IAN (and IB and IBN) keep a common y centroid.
+set drain_table {
+    BabABbbaABaAaABb
+    aAbBBAaaAbBbBabA
+}
+array set letter {A IA a IAN B IB b IBN}
+set parity [expr {$source(ng) % 2 ? 0 : 1}]
+set drain_columns [expr {$nf_src / 2 + 1 - $parity}]
+set source_l [expr {$source(l) + $contact_column}]
+
+# summing lines over each row, mirrored in row 1, with a VDD line between the folders
+set source_tracks {{IA IAN VDD IB IBN} {IBN IB VDD IAN IA}}
+foreach node $nodes {
+    set fingers($node) 0
+    set moment_x($node) 0.0
+    set moment_y($node) 0.0
+}
 for {set r 0} {$r < 2} {incr r} {
     set yb [row_bottom $y_band $fw_src $r]
     set y_vdd [expr {$yb + $fw_src - 0.8}]
-    for {set i 0} {$i < 4} {incr i} { set y_src($r,$i) [expr {$yb + 0.8 + ($fw_src - 2.0) / 4.0 * $i}] }
+    foreach name [lindex $source_tracks $r] k {0 1 2 3 4} {
+        set y [expr {$yb + 0.8 + $k * ($fw_src - 2.8) / 4.0}]
+        if {$name eq "VDD"} { set y_shield $y } else { set y_src($r,[lsearch $nodes $name]) $y }
+    }
+    hline metal3 [column $x_src $source(l) $nf_src 0] [column $x_src $source(l) $nf_src $nf_src] $y_shield
     set vdd_x1 [column $x_dummy(0) $source(l) 2 0]
     set vdd_x2 [column $x_dummy(1) $source(l) 2 2]
     hline metal2 $vdd_x1 $vdd_x2 $y_vdd 0.3
     foreach side {0 1} { for {set c 0} {$c <= 2} {incr c} { stack [column $x_dummy($side) $source(l) 2 $c] $y_vdd 1 2 } }
+    set row [lindex $drain_table $r]
+    if {[string length $row] != $drain_columns} { fail "source row $r lists [string length $row] drains, not $drain_columns" }
     for {set c 0} {$c <= $nf_src} {incr c} {
         set xc [column $x_src $source(l) $nf_src $c]
         if {$c % 2 != $parity} {
             stack $xc $y_vdd 1 2
+            stack $xc $y_shield 1 3
             continue
         }
-        set fingers [expr {($c == 0 || $c == $nf_src) ? 1 : 2}]
-        if {$fingers == 1} {
-            set node [expr {2 * $r + ($c == 0 ? 0 : 1)}]
+        set node $letter([string index $row [expr {$c / 2}]])
+        set i [lsearch $nodes $node]
+        stack $xc $y_src($r,$i) 1 3
+        lappend src_drains($r,$i) $xc
+        # an end drain has its one finger on the inner side
+        if {$c == 0} {
+            set count 1
+            set x_finger [expr {$xc + $source_l / 2.0}]
+        } elseif {$c == $nf_src} {
+            set count 1
+            set x_finger [expr {$xc - $source_l / 2.0}]
         } else {
-            set node [lindex $order [expr {($slot + $r) % 8}]]
-            incr slot
-            for {set tries 0} {[lindex $need $node] < $fingers + ([lindex $need $node] % 2) && $tries < 4} {incr tries} {
-                set node [expr {($node + 1) % 4}]
-            }
+            set count 2
+            set x_finger $xc
         }
-        lset need $node [expr {[lindex $need $node] - $fingers}]
-        stack $xc $y_src($r,$node) 1 3
-        lappend src_drains($r,$node) $xc
+        incr fingers($node) $count
+        set moment_x($node) [expr {$moment_x($node) + $count * $x_finger}]
+        set moment_y($node) [expr {$moment_y($node) + $count * ($yb + $fw_src / 2.0)}]
     }
 }
-foreach node $nodes { if {[lindex $need [lsearch $nodes $node]] != 0} { error "source $node left with [lindex $need [lsearch $nodes $node]] fingers" } }
+
+# centroid check, a tenth of a finger pitch
+# with an odd count one finger of row imbalance is unavoidable, so y allows that much more
+set tolerance [expr {0.1 * $source_l}]
+set y_allowance [expr {($source(ng) % 2) * ($fw_src + $row_gap) / (2.0 * $source(ng))}]
+set y_centre [expr {([row_bottom $y_band $fw_src 0] + [row_bottom $y_band $fw_src 1] + $fw_src) / 2.0}]
+foreach node $nodes {
+    if {$fingers($node) != $source(ng)} { fail "source $node has $fingers($node) fingers, not $source(ng)" }
+    set dx [expr {$moment_x($node) / $fingers($node) - $x_src}]
+    set dy [expr {$moment_y($node) / $fingers($node) - $y_centre}]
+    if {abs($dx) > $tolerance || abs($dy) > $y_allowance + $tolerance} {
+        fail [format "source %s centroid is off the array centre by %.3f um in x and %.3f um in y" $node $dx $dy]
+    }
+    puts [format "source %s centroid %+.3f %+.3f um" $node $dx $dy]
+}
 
 # risers from the pair row into both source rows
 set mid $source(ng)
-foreach node $nodes offset {-4 -2 2 4} {
+foreach node $nodes offset {-8 -2 2 8} {
     set x_top [column $x_src $source(l) $nf_src [expr {$mid + $offset}]]
-    set y_low [expr {[lsearch $nodes $node] % 2 ? $y_line(1) : $y_line(0)}]
+    set y_low $y_sum($node)
     vline metal4 $x_riser($node) $y_low $y_jog 0.3
     hline metal4 $x_riser($node) $x_top $y_jog 0.3
     vline metal4 $x_top $y_jog $y_src(1,[lsearch $nodes $node]) 0.3
@@ -355,24 +424,31 @@ foreach node $nodes offset {-4 -2 2 4} {
 foreach side {0 1} {
     set x $x_dummy($side)
     for {set r 0} {$r <= 2} {incr r} {
-        set yc [expr {$y_band + 0.15 + $r * ($fw_src + 0.44)}]
+        set yc [expr {$y_band + $gate_row + $r * ($fw_src + $row_gap)}]
         stack $x $yc 1 2 1
     }
-    vline metal2 $x $y_ntap [expr {$band_top - 0.15}]
+    vline metal2 $x $y_ntap [expr {$band_top - $gate_row}]
     stack $x $y_ntap 1 2
 }
 
 # bias line for the sources: replica tail drain up to the sources' gates
-set y_psrc [expr {$band_top - 0.15}]
-vline metal3 $x_psrc $y_psrc0 [expr {$y_band + 0.15}]
-stack $x_psrc [expr {$y_band + 0.15}] 1 3 1
+set y_psrc [expr {$band_top - $gate_row}]
+# psrc crosses the summing lines on metal4, below the risers' jogs
+set y_cross0 [expr {$y_sum(IA) - 0.6}]
+set y_cross1 [expr {$y_sum(IB) + 0.6}]
+vline metal3 $x_psrc $y_psrc0 $y_cross0
+stack $x_psrc $y_cross0 3 4
+vline metal4 $x_psrc $y_cross0 $y_cross1
+stack $x_psrc $y_cross1 3 4
+vline metal3 $x_psrc $y_cross1 [expr {$y_band + $gate_row}]
+stack $x_psrc [expr {$y_band + $gate_row}] 1 3 1
 
 # tail line: nbias unit, pmos turn-around and copy interleaved, tail diode in the array
 place $unit_cell $x_unit $y_band
 place $turn_cell $x_turn $y_band
-set unit_l [expr {$unit(l) + 0.38}]
-# a pmos cell with no bottom contact row starts at its nwell, 0.31 below the diffusion
-set turn_bottom [expr {$y_band + 0.31}]
+set unit_l [expr {$unit(l) + $contact_column}]
+# a pmos cell with no bottom contact row starts at its nwell, below the diffusion
+set turn_bottom [expr {$y_band + $well_offset}]
 set y_copy [expr {$turn_bottom + 1.0}]
 set y_turn [expr {$turn_bottom + 2.0}]
 set x_unit_source [expr {$x_unit - $unit_l / 2.0}]
@@ -381,7 +457,7 @@ tap ps [expr {$x_unit - 2.0}] [expr {$x_unit + 0.2}] $y_ntap
 vline metal1 $x_unit_source $y_ntap [expr {$turn_bottom + 0.5}]
 vline metal2 $x_unit $y_gate $y_ntap
 stack $x_unit $y_ntap 1 2
-set y_nbias [expr {$y_band + [height $unit_cell] - 0.15}]
+set y_nbias [expr {$y_band + [height $unit_cell] - $gate_row}]
 hline metal1 [expr {$x_unit - 0.3}] [expr {$x_unit + 0.3}] $y_nbias 0.21
 text NBIAS metal1 $x_unit $y_nbias
 set turn_x {}
@@ -401,40 +477,70 @@ for {set c 0} {$c <= $nf_turn} {incr c} {
 stack $x_unit_drain $y_turn 1 2
 hline metal2 $x_unit_drain [lindex $turn_x end] $y_turn 0.3
 hline metal2 [lindex $copy_x 0] [lindex $copy_x end] $y_copy 0.3
-set y_turn_gate [expr {$y_band + [height $turn_cell] - 0.15}]
+set y_turn_gate [expr {$y_band + [height $turn_cell] - $gate_row}]
 vline metal2 [lindex $turn_x 0] $y_turn $y_turn_gate
 stack [lindex $turn_x 0] $y_turn_gate 1 2 1
+set turn_l [expr {$turn(l) + $contact_column}]
+hline metal1 [expr {[column $x_turn $turn(l) $nf_turn 0.5] - 0.215}] [expr {[column $x_turn $turn(l) $nf_turn [expr {$nf_turn - 0.5}]] + 0.215}] $y_turn_gate 0.21
+
+# end dummies of the turn-around, every terminal on VDD
+foreach c [list -1 [expr {$nf_turn + 1}]] step {0.5 -0.5} {
+    set xc [column $x_turn $turn(l) $nf_turn $c]
+    set x_dummy_gate [expr {$xc + $step * $turn_l}]
+    vline metal1 $xc $y_ntap $y_turn_gate
+    hline metal1 $xc [expr {$x_dummy_gate + ($step > 0 ? 0.215 : -0.215)}] $y_turn_gate 0.21
+}
 vline metal2 [lindex $copy_x 0] $y_copy $y_ntail
 hline metal2 [lindex $copy_x 0] $x_ntail $y_ntail 0.3
 
-# replica source finger and its resistor above the band
+# replica cascode and source fingers, top of the band
 set repp_bottom [expr {$band_top - [height $repp_cell]}]
+set repc_bottom [expr {$band_top - [height $repc_cell]}]
 place $repp_cell $x_repp $repp_bottom
-set repp_l [expr {$repp(l) + 0.38}]
-set x_repp_drain [expr {$x_repp + $repp_l / 2.0}]
-set y_repp_mid [expr {$repp_bottom + 0.31 + $repp(w) / $repp(ng) / 2.0}]
-vline metal1 [expr {$x_repp - $repp_l / 2.0}] $y_ntap [expr {$repp_bottom + 0.5}]
-stack $x_repp_drain $y_repp_mid 1 2
+place $repc_cell $x_repc $repc_bottom
+set nf_repc $repc(ng)
+set y_repc_mid [expr {$repc_bottom + $well_offset + double($repc(w)) / $repc(ng) / 2.0}]
+set y_repc_drain [expr {$repc_bottom - 0.8}]
+set y_level [expr {$repc_bottom - 1.6}]
+set repc_drains {}
+set repc_sources {}
+for {set c 0} {$c <= $nf_repc} {incr c} {
+    set xc [column $x_repc $repc(l) $nf_repc $c]
+    if {$c % 2} {
+        vline metal1 $xc $y_repc_mid $y_repc_drain
+        stack $xc $y_repc_drain 1 2
+        lappend repc_drains $xc
+    } else {
+        vline metal1 $xc $y_repc_mid $y_level
+        stack $xc $y_level 1 2
+        lappend repc_sources $xc
+    }
+}
+hline metal2 [lindex $repc_drains 0] [lindex $repc_drains end] $y_repc_drain 0.3
+set x_repc_riser [lindex $repc_drains end]
+stack $x_repc_riser $y_repc_drain 2 3
+vline metal3 $x_repc_riser $y_repc_drain $y_psrc
+stack $x_repc_riser $y_psrc 3 3
+hline metal1 [expr {$x_repc - 0.3}] [expr {$x_repc + 0.3}] $y_psrc 0.21
+text PCAS metal1 $x_repc $y_psrc
+
+set nf_repp $repp(ng)
+set repp_level {}
+for {set c 0} {$c <= $nf_repp} {incr c} {
+    set xc [column $x_repp $repp(l) $nf_repp $c]
+    if {$c % 2} {
+        stack $xc $y_level 1 2
+        lappend repp_level $xc
+    } else {
+        vline metal1 $xc $y_ntap [expr {$repp_bottom + 0.5}]
+    }
+}
+hline metal2 [lindex $repc_sources 0] [lindex $repp_level end] $y_level 0.3
 stack $x_repp $y_psrc 1 3 1
 stack $x_src $y_psrc 1 3 1
-hline metal3 $x_repp [expr {$x_cap - 2.5}] $y_psrc
+hline metal3 $x_repc_riser [expr {$x_cap - 2.5}] $y_psrc
 
-set y_res [expr {$band_top + 1.6}]
-set res_h [height $res_cell]
-set res_w [width $res_cell]
-place $res_cell $x_src [expr {$y_res - $res_w / 2.0}] 90
-set x_res(0) [expr {$x_src - $res_h / 2.0 + 0.15}]
-set x_res(1) [expr {$x_src + $res_h / 2.0 - 0.15}]
-# Magic writes no EXTBlock over rppd, so it goes in as a mask hint of this cell
-rect_box [expr {$x_src - $res_h / 2.0 - 0.18}] [expr {$y_res - $res_w / 2.0 - 0.18}] [expr {$x_src + $res_h / 2.0 + 0.18}] [expr {$y_res + $res_w / 2.0 + 0.18}]
-units internal
-property MASKHINTS_EXTBLOCK [box values]
-units microns
-
-vline metal2 $x_repp_drain $y_repp_mid $y_res
-hline metal2 $x_repp_drain $x_res(0) $y_res 0.4
-vline metal2 $x_res(1) $y_res $y_psrc
-stack $x_res(1) $y_psrc 2 3
+text LEVEL metal2 [expr {[lindex $repc_sources 0] + 0.6}] $y_level
 
 # psrc hold capacitor, bottom plate on VDD through a tab, top plate reached from the left
 place $cap_cell [expr {$x_cap + [width $cap_cell] / 2.0}] [expr {$y_band - 1.2}]
