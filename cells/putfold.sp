@@ -184,10 +184,10 @@ xwop25 OP25 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
 xwon25 ON25 VSS cap_cmim w=1.63u l=1.63u  $ as xwop0
 
 * estimated wire loads of the summing nodes and bias lines
-xwia IA VSS cap_cmim w=6.32u l=6.32u  $ 300 um, the summing line along the core and on to the interpolator
-xwian IAN VSS cap_cmim w=6.32u l=6.32u  $ as xwia
-xwib IB VSS cap_cmim w=6.32u l=6.32u  $ as xwia
-xwibn IBN VSS cap_cmim w=6.32u l=6.32u  $ as xwia
+xwia IA VSS cap_cmim w=2.58u l=2.58u  $ 50 um from the core to the interpolator; the lines along the core are in its extraction
+xwian IAN VSS cap_cmim w=2.58u l=2.58u  $ as xwia
+xwib IB VSS cap_cmim w=2.58u l=2.58u  $ as xwia
+xwibn IBN VSS cap_cmim w=2.58u l=2.58u  $ as xwia
 xwnbias NBIAS VSS cap_cmim w=10.3u l=10.3u  $ 800 um along the preamplifiers, the core and the comparators
 xwpbias PBIAS VSS cap_cmim w=5.16u l=5.16u  $ 200 um along the coarse and range pairs
 xwpcas PCAS VSS cap_cmim w=6.32u l=6.32u  $ 300 um along the interpolator and the coarse and range pairs

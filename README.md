@@ -113,17 +113,18 @@ No binding row applies at 9.84375 MHz on the transistors. The specification asks
 
 ## Drawn core
 
-fold_core is drawn by layout/fold_core.tcl (`make core-layout`, Magic with the kit's device generators) and signed off on its own by `make core` (signoff/fold_core.toml: KLayout DRC, netgen LVS, C-only extraction and its row on the held remainder). The drawing is of the circuit before the replica moved onto the split's gate line: it still has the replica's lift resistor and no PCAS or LEVEL port. Until the core is redrawn, the converter's benches simulate fold_core from its schematic with estimated wire loads (cells/putfold.sp), and the core's LVS, extraction, remainder row and contact fault stand open in signoff/pending; its DRC passes. In the drawing as it is, each pair is one eight-finger device in ABBA order with a shared tail node, the 26 tails form one row of identical columns under the pairs with the replica and the tail diode in the centre column, the four summing-node sources are one two-row array whose drains are handed out in mirrored order, and every array ends in dummies. The core is 272.6 by 75.3 um (20,542 um2).
+fold_core is drawn by layout/fold_core.tcl (`make core-layout`, Magic with the kit's device generators) and signed off on its own by `make core` (signoff/fold_core.toml: KLayout DRC, netgen LVS, C-only extraction and its row on the held remainder). The converter's benches simulate its extraction in place of the schematic.
+
+The 26 pairs stand in tap order (OP0 to OP25) in one row, each an eight-finger device in ABBA order on its own tail node with a dummy gate at each end, and the four summing lines run the whole row in mirrored order (IA IAN VDD IBN IB). The tails form one row of identical columns under the pairs, with the tail diode in the centre column; the turn-around mirror has dummy fingers at both ends. The four summing-node sources are two rows of 30 fingers of 8 by 1.6 um with a dummy at each row end. Their drains are handed out from a literal table in the script, and the build stops unless each node's centroid lies within a tenth of a finger pitch of the array centre across the row (the one-finger row imbalance that 15 fingers a node cannot avoid is allowed along it; the build prints the offsets, 0.066 um across and 0.281 um along). The replica's cascode (42 split-size fingers on PCAS) and its one source finger sit beside the source array, outside it. The core is 284.8 by 75.3 um (21,460 um2).
 
 ![fold_core as drawn](doc/fold_core.png)
 
-| Figure (schematic core loaded by the split, `signoff sim signoff/fold_core.toml fold_core_remainder --schematic`) | tt | ss_cold | ff_hot | ff_low_hot |
+| Figure (extracted core, `signoff run signoff/fold_core.toml`) | tt | ss_cold | ff_hot | ff_low_hot |
 |---|---|---|---|---|
 | held remainder, smallest of the four summing nodes | 23.7 uA | 17.6 uA | 32.7 uA | 29.2 uA |
-| replica level against the summing nodes | 0.936 / 0.942 V | 0.861 / 0.868 V | 0.987 / 0.993 V | 0.760 / 0.766 V |
-| core-side capacitance of a summing node, without wiring | 397 fF | 381 fF | 415 fF | 410 fF |
+| summing-node capacitance of the core, IA / IAN / IB / IBN | 466 / 471 / 463 / 469 fF | 452 / 457 / 449 / 455 fF | 483 / 488 / 480 / 486 fF | 478 / 483 / 475 / 481 fF |
 
-The drawn core of the earlier circuit gave 20.2, 11.7 and 35.3 uA at tt, ss_cold and ff_hot, because its replica sat 0.1 to 0.2 V off the summing-node level.
+The drawing of the earlier circuit, with odd taps on its left half and even taps on its right and the replica on a lift resistor, gave 20.2, 11.7 and 35.3 uA of remainder at tt, ss_cold and ff_hot and about 420 fF a node. Pairs in tap order cost about 25 fF a summing node, because all four lines now run the whole pair row.
 
 ## Real-number model
 

@@ -473,3 +473,27 @@ Cause: a summing-node source's current error is its gm times its VT spread, and 
 
 Fix: the sources are 15 fingers of 8 by 1.6 um again, with the replica on the split's gate line kept (one source finger), and the level drop back at 49 kohm.
 
+
+## Replica fingers with open gates
+
+Symptom: in the first redraw for the new replica, LVS found 10 PMOS devices against 8 with two unmatched gate nets, and the held remainder read 107 to 224 uA.
+
+Cause: the kit's PMOS generator joins the gates of a multi-finger device only when asked (conn_gates 1); the replica's fingers got a gate contact on one finger only, and the others floated in the extraction.
+
+Fix: conn_gates 1 on the replica's source and cascode.
+
+## Tail line shorted by the pair dummies
+
+Symptom: after the dummy gates were added at the ends of the folding pairs, LVS lost ntail and VSS carried 27 extra NMOS gates.
+
+Cause: the dummy columns reached VSS through a metal2 strap that touched the ntail riser beside the centre column.
+
+Fix: the dummies' outer diffusion reaches VSS through metal1 to the gate line, clear of the riser. A metal1 spacing error at the new dummy straps followed and was fixed with them. A Magic extraction that hung for over ten minutes on a 0.05 um metal1 notch, which DRC also flagged, was cleared by drawing the dummy gate line over the full width.
+
+## Odd source count against the centroid table
+
+Symptom: with 15 fingers a source, the centroid check of the common-centroid drain table (a tenth of the 1.18 um finger pitch) could not pass, and each node was left with a one-finger drain at a row end.
+
+Cause: the table had row 1 as row 0 reversed, which gives every node an even count, and the check weighted every drain as two fingers at its column.
+
+Fix: a 16-column table in which each node takes one row end and the two folders lean to opposite rows, so IA and IAN (and IB and IBN) share a centroid along the rows; the check uses the true finger centres and allows the 0.281 um along the rows that one finger of row imbalance brings.
