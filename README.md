@@ -153,11 +153,13 @@ The encoder bench (`encoder`, benches/encoder.py) fits the model's dc parameters
 
 The encoder is taken through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2, sg13g2_stdcell) by flow/run.py and flow/config.mk, with a 50 ns clock and timing repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Synthesis reads the SystemVerilog through slang. The flow bench (`flow`) runs it in its run folder and then times the routed database with the flow's parasitics in OpenSTA, once with each corner's Liberty, with flow/encoder.sdc read again so that the 5% early and late derate applies (the flow's own write_sdc drops the derate). The comparator outputs get input delays from flow/input_delays.tcl, which `make delays` (benches/delays.py) writes from the hold bench's comparator output delays at the three corners, counted from the rising edge of CLKI; the encoder captures them on the falling edge 25 ns later.
 
-| Corner of the hold bench (`make delays`, final circuits) | Least output delay | Greatest output delay |
+| Corner of the hold bench (`make delays`, on the landed comparators before the transimpedance loop was sped up) | Least output delay | Greatest output delay |
 |---|---|---|
 | ss_cold | 1.864 ns | 3.788 ns |
 | tt | 1.261 ns | 3.071 ns |
 | ff_hot | 1.128 ns | 2.349 ns |
+
+flow/input_delays.tcl still holds these delays: `make delays` was not run again on the present comparators, whose hold bench at tt gave 1.39 to 2.64 ns while they were designed (`signoff sim`, 32 conversions). The encoder captures 25 ns after the edge, so the setup slack is far from these figures.
 
 A run of the flow bench (`signoff sim` with the bench alone, 5.5 minutes of CPU on two threads) gave 0 violations, a setup slack of 8.913 ns (the bound on the asynchronous RST_N; the worst register path, fine_q to code across half a period, has 14.05 ns at slow) and a hold slack of 0.299 ns (the code outputs against their zero minimum output delay, fast corner). The block has 989 instances, 23 of them registers, on a 57,145 um2 die. The violations figure counts the router's markers, antenna violations and the markers of the kit's KLayout deck except its 14 density and coverage rules (AFil, the metal and top-metal density rules), which apply to a whole die after fill; the script prints those on stderr. There is one parasitic extraction for both corners, from the platform's rules, with no split of minimum and maximum RC.
 
@@ -170,6 +172,6 @@ Two commands do all the set-up on a fresh machine:
 | `make typ` | the ramp and the static transitions at the typical corner |
 | `make test` | the measurement tests, then `signoff run` on signoff/fold_core.toml and signoff/putfold.toml |
 
-Other targets: `make corners` (every bench at the three corners), `make mc SEEDS=N` (static transitions over N mismatch samples), `make sndr FIN=F CORNER=C` (a coherent 128-point record at another input frequency or corner), `make core` (the drawn core and its own sign-off), `make budget` (the offset share of each block, 10 samples each, about 4 CPU hours), `make crossed` (each block's shortest bench at the crossed cases of benches/crossed.toml), `make model` (the model bench at tt and ss_cold, into build/model), `make encoder` (the encoder bench and the flow, into build/encoder), `make delays` (the comparator output delays for the flow, from the hold bench at the three corners) and `make datasheet` (doc/datasheet.md, its plots and the results table above, from the last `signoff run`).
+Other targets: `make corners` (every bench at the four locked corners), `make mc SEEDS=N` (static transitions over N mismatch samples), `make sndr FIN=F CORNER=C` (a coherent 128-point record at another input frequency or corner), `make core` (the drawn core and its own sign-off), `make budget` (the offset share of each block, 10 samples each, about 4 CPU hours), `make crossed` (static, ramp, sndr, bandwidth, scale, startup and stability at the three crossed cases of benches/crossed.toml), `make model` (the model bench at tt and ss_cold, into build/model), `make encoder` (the encoder bench and the flow, into build/encoder), `make delays` (the comparator output delays for the flow, from the hold bench at tt, ss_cold and ff_hot) and `make datasheet` (doc/datasheet.md, its plots and the results table above, from the last `signoff run`).
 
 The project needs these tools: ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog, Verilator, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every bench against the locked limits in signoff/putfold.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending, with its reason.
