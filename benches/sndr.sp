@@ -24,6 +24,14 @@ set wr_singlescale
 set wr_vecnames
 save vinsrc clk rst d0 d1 d2 d3 d4 d5 xdut.tap5 xdut.tap21
 tran 1n 6.6u
+* a stop at a decision comes from the time step through the regeneration, so the one retry
+* tightens reltol, as the static bench's clocked run does
+let stopped = time[length(time) - 1]
+if stopped < 6.59u
+  echo sndr run stopped early, run again at reltol 1e-4
+  option reltol=1e-4
+  tran 1n 6.6u
+end
 wrdata sndr.txt v(vinsrc) v(clk) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.tap5) v(xdut.tap21)
 .endc
 .end

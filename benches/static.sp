@@ -88,10 +88,11 @@ wrdata static.txt fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse1 coarse
 
 * track balance of every comparator in drive, at mid scale
 * The balance is the rising crossing of outp - outn along the drive. Far out on either side the
-* drive starves the input it draws from, and the outputs fold back across each other there. A
-* comparator that never balances within 6.5 uA fails its meas, which voids the run.
+* drive starves the input it draws from, and the outputs fold back across each other there. The
+* range comparators take two coarse pairs and need up to about 9 uA at ff_hot. A comparator that
+* never balances within 12 uA fails its meas, which voids the run.
 alter vin dc = 0.80
-dc vsweep -6.5 6.5 0.25
+dc vsweep -12 12 0.25
 meas dc balfine0 when v(xdut.xfine0.outp)=v(xdut.xfine0.outn) rise=1
 meas dc balfine1 when v(xdut.xfine1.outp)=v(xdut.xfine1.outn) rise=1
 meas dc balfine2 when v(xdut.xfine2.outp)=v(xdut.xfine2.outn) rise=1

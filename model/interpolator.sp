@@ -15,8 +15,7 @@ bian 0 ian i = {remainder} + 0.5e-6 * v(drivea)
 bib 0 ib i = {remainder} - 0.5e-6 * v(driveb)
 bibn 0 ibn i = {remainder} + 0.5e-6 * v(driveb)
 
-* the four gate lines on pcas: the weights are finger ratios, whatever holds the gates
-xinterp ia ian ib ibn op0 op1 op2 op3 op4 op5 op6 op7 on0 on1 on2 on3 on4 on5 on6 on7 pcas pcas pcas pcas vdd interpolator
+xinterp ia ian ib ibn op0 op1 op2 op3 op4 op5 op6 op7 on0 on1 on2 on3 on4 on5 on6 on7 pcas vdd interpolator
 
 * comparator inputs through zero-volt probes
 vp0 op0 fp0 0
