@@ -165,7 +165,17 @@ def comparator_pole(bandwidth, stages):
 
 
 def poles(folder):
-    figures = simulate(ROOT / "benches/bandwidth.sp", folder)
+    simulate(ROOT / "benches/bandwidth.sp", folder)
+    # the bench's stage figures come from its post script, which reads the deck's AC records
+    post = subprocess.run([sys.executable, str(ROOT / "benches/bandwidth.py")], cwd=folder,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    if post.returncode != 0:
+        raise FitError(f"bandwidth post script failed: {(post.stderr or post.stdout).strip()[:200]}")
+    figures = {}
+    for line in post.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
     names = ["chain_a_mhz", "vin_a_mhz", "preamp_a_mhz", "summing_a_mhz"]
     bandwidth, *stages = needed(figures, names, "bandwidth")
     loop = comparator_pole(bandwidth, stages)
