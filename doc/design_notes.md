@@ -497,3 +497,12 @@ Symptom: with 15 fingers a source, the centroid check of the common-centroid dra
 Cause: the table had row 1 as row 0 reversed, which gives every node an even count, and the check weighted every drain as two fingers at its column.
 
 Fix: a 16-column table in which each node takes one row end and the two folders lean to opposite rows, so IA and IAN (and IB and IBN) share a centroid along the rows; the check uses the true finger centres and allows the 0.281 um along the rows that one finger of row imbalance brings.
+
+## Failures of the first clean-clone run of this design
+
+The first `.ci/run` of this design on a clean clone (fold_core drawn and extracted) stopped four benches, each a bench fault rather than a circuit one:
+
+- Symptom: static at ff_hot and ff_low_hot gave no figure ('measure balunder out of interval'). Cause: the range comparators take two coarse pairs, whose tails grow with NBIAS at the fast corners, and balance near 7.1 uA of drive at ff_hot, beyond the 6.5 uA sweep. Fix: the sweep runs to 12 uA; static at ff_hot then gave DNL 0.028 LSB and both range thresholds (`signoff sim`, no samples).
+- Symptom: sndr at ff_hot stopped with 'timestep too small' 1.5 ns after its first clock edge. Cause: as in the clocked static run, the time step through a decision at the default reltol. Fix: one retry at reltol 1e-4 when the record stops early.
+- Symptom: the model and encoder benches stopped in the fit's split deck. Cause: that deck still gave the split four gate lines, from the boosters that were not kept. Fix: the one PCAS line.
+- Symptom: with that mended, the model fit found no bandwidth figures. Cause: the bandwidth bench now computes its stage figures in its post script, which the fit did not run. Fix: the fit runs benches/bandwidth.py on the deck's AC records.
