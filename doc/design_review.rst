@@ -172,7 +172,7 @@ The landed redesign met the offset rows with little margin and reached half the 
      - With fast devices at 1.08 V and 70 C, the top-tap preamplifiers' input devices run in triode and the top codes compress.
      - serious
      - The preamplifier loads hang from VDD without the shared drop, with narrower bleed sources and longer input devices of the same area, so the input devices keep their Vds; the plan's raised summing level was built with wide sources and not kept for its offset.
-     - ``static`` at ff_low_hot, now a locked corner (see the results table). The saturated-output margin of the folding pairs is negative at ff_hot and ff_low_hot, which costs summing-stage bandwidth there (signoff/pending).
+     - ``static`` at ff_low_hot, now a locked corner, in the clean-clone run: DNL 0.031 and INL 0.127 LSB with no missing code, against 0.73 and 2.60 LSB for the landed design (`make crossed` then). The saturated-output margin of the folding pairs is negative at ff_hot and ff_low_hot, which costs summing-stage bandwidth there (signoff/pending).
    * - U4
      - The shares added to more than their own target, and 1.3 mV holds a draw of 20 samples only 85% of the time; the target is 1.15 mV.
      - serious
