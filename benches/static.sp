@@ -89,7 +89,7 @@ wrdata static.txt fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse1 coarse
 * track balance of every comparator in drive, at mid scale
 * The balance is the rising crossing of outp - outn along the drive. Far out on either side the
 * drive starves the input it draws from, and the outputs fold back across each other there. The
-* range comparators take two coarse pairs and need up to about 9 uA at ff_hot. A comparator that
+* range comparators take two coarse pairs and need 7.1 uA at ff_hot. A comparator that
 * never balances within 12 uA fails its meas, which voids the run.
 alter vin dc = 0.80
 dc vsweep -12 12 0.25

@@ -40,6 +40,11 @@ def simulate(source, folder, params=None):
     if run.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
         failed = [line for line in text.splitlines() if "error" in line.lower()][:1]
         raise FitError(f"{deck.name} failed (exit {run.returncode}){': ' + failed[0].strip() if failed else ''}")
+    return printed_figures(text)
+
+
+def printed_figures(text):
+    """NAME = VALUE lines of a log or a post script's output."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -171,11 +176,7 @@ def poles(folder):
                           env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
     if post.returncode != 0:
         raise FitError(f"bandwidth post script failed: {(post.stderr or post.stdout).strip()[:200]}")
-    figures = {}
-    for line in post.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
+    figures = printed_figures(post.stdout)
     names = ["chain_a_mhz", "vin_a_mhz", "preamp_a_mhz", "summing_a_mhz"]
     bandwidth, *stages = needed(figures, names, "bandwidth")
     loop = comparator_pole(bandwidth, stages)
