@@ -108,16 +108,20 @@ foreach cmp xfine2 xcoarse xrange
     let phase = 180 / pi * cph(loop)
     let crossing = -180
     meas ac crossing find phase when gain = 0 fall = 1
-    let response = (v({$cmp}.outp) - v({$cmp}.outn)) / 2
-    let lag = 180 / pi * (cph(response[0]) - cph(response))
-    let size = mag(response)
-    let natural = 0
-    let peak = 1e12
-    meas ac natural when lag = 90 rise = 1
-    meas ac peak find size when lag = 90 rise = 1
-    let edge = size[0] / sqrt(2)
-    let corner = 0
-    meas ac corner when size = edge fall = 1
+    * the transimpedance response exists only in the differential mode; in the common mode the
+    * differential output is numerical noise, so its measures are not asked for there
+    if $turn = 180
+      let response = (v({$cmp}.outp) - v({$cmp}.outn)) / 2
+      let lag = 180 / pi * (cph(response[0]) - cph(response))
+      let size = mag(response)
+      let natural = 0
+      let peak = 1e12
+      meas ac natural when lag = 90 rise = 1
+      meas ac peak find size when lag = 90 rise = 1
+      let edge = size[0] / sqrt(2)
+      let corner = 0
+      meas ac corner when size = edge fall = 1
+    end
     setplot const
     let results[slot] = 180 + {$current}.crossing
     if $turn = 180
