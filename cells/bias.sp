@@ -46,7 +46,7 @@ xp4 PBIAS PBIAS VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ four 8u fingers, so a two
 * drop is fed from NBIAS, as the preamplifier tails are, so it grows with the preamplifiers'
 * common drop and with the summing-node sources' vdsat at fast and hot corners.
 xrpcas VDD sumlevel VSS rppd w=1u l=190u $ about 49 kohm, 0.26 V at tt, the summing-node sources' vdsat plus 40 mV
-xp6 sumlevel PCAS PCAS VDD sg13_lv_pmos w=9.1u l=0.4u ng=13 $ 13 interpolator fingers at 5 uA, the cascodes' current density
+xp6 sumlevel PCAS PCAS VDD sg13_lv_pmos w=9.1u l=0.8u ng=13 $ 13 interpolator fingers at 5 uA, the cascodes' current density
 xn6 PCAS NBIAS levelsink VSS sg13_lv_nmos w=8u l=2u $ two bias units in series, about 5 uA
 xn5 levelsink NBIAS VSS VSS sg13_lv_nmos w=8u l=2u $ as xn6
 xcpcas PCAS VSS cap_cmim w=26u l=26u $ 1 pf, holds pcas against the summing-node swing

@@ -96,8 +96,8 @@ xdiode ntail ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ two of a tail's four 
 * xrepc runs at the split cascodes' current density on their gate line, so the replica's drain
 * (LEVEL) sits at the summing-node level and sees the sources' own vsd at every corner.
 xrept psrc ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ as xdiode
-xrepc psrc PCAS LEVEL VDD sg13_lv_pmos w=29.4u l=0.4u ng=42  $ 42 split fingers at 0.3 uA, the split's density
-xrepp LEVEL psrc VDD VDD sg13_lv_pmos w=8.15u l=1.6u  $ one source finger made 2% wide, which holds the remainder near 20 uA at tt
+xrepc psrc PCAS LEVEL VDD sg13_lv_pmos w=29.4u l=0.8u ng=42  $ 42 split fingers at 0.3 uA, the split's density
+xrepp LEVEL psrc VDD VDD sg13_lv_pmos w=8u l=1.6u  $ one source finger
 * the four sources share psrc, so it is held to VDD to keep one summing node from reaching the
 * other three through their gate-drain capacitance.
 xcs psrc VDD cap_cmim w=36u l=36u  $ 2 pf

@@ -12,6 +12,6 @@ xamp OUT IN TAIL VSS sg13_lv_nmos w=12u l=0.4u ng=3  $ about 300 uS at ss_cold; 
 xtail TAIL VSS VSS rppd w=1u l=27.5u  $ about 7 kohm, about 0.1 V of lift at this current
 
 * feedback and input sink
-xrf OUT FB VSS rppd w=0.5u l=96u  $ about 50 kohm; the gain device's and the latch's offsets reach the input divided by it
-xsink FB NBIAS VSS VSS sg13_lv_nmos w=10u l=8u  $ about 5 uA, near the dc of a crossing so the output sits near the input, 80 um2 for its current match
+xrf OUT FB VSS rppd w=0.5u l=144u  $ about 75 kohm; the gain device's and the latch's offsets reach the input divided by it
+xsink FB NBIAS VSS VSS sg13_lv_nmos w=20u l=16u ng=2  $ about 5 uA, near the dc of a crossing so the output sits near the input; 320 um2 for its current match, two fingers on one drain for less input capacitance
 .ends transimpedance

@@ -10,8 +10,8 @@ array set rept   {w 12  l 8   ng 2}
 array set unit   {w 8   l 2   ng 1}
 array set turn   {w 32  l 2   ng 4}
 array set source {w 120 l 1.6 ng 15}
-array set repc   {w 29.4 l 0.4 ng 42}
-array set repp   {w 8.15 l 1.6 ng 1}
+array set repc   {w 29.4 l 0.8 ng 42}
+array set repp   {w 8   l 1.6 ng 1}
 array set cap    {w 36  l 36}
 
 # generator pitches: a finger's column pitch is its length plus the contact column, and the
