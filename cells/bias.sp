@@ -44,11 +44,11 @@ xp4 PBIAS PBIAS VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ four 8u fingers, so a two
 * The preamplifier outputs, and so the folding pairs' tails, ride on VDD, so the summing nodes
 * must too. sumlevel sits half the vsg of xp10 below VDD and pcas one cascode vsg below that.
 * At the fast corners the folding pairs' limit (their vt) falls below the sources' vdsat, which
-* rises with their current, so no level saturates both; this one keeps the sources at the edge
+* rises with their current, so no level saturates both. This one keeps the sources at the edge
 * there and 80 mV above it at ss_cold. A resistor drop fed from NBIAS rose 0.1 V from ss_cold to
-* ff_hot, while the vsg of a source finger at low density falls about as fast as the sources'
-* vdsat rises, so half of it stays within 25 mV over the corners and the supply.
-xrupper VDD sumlevel VSS rppd w=1u l=46u $ about 12 kohm; with xrlower it halves the vsg of xp10 and leaves 30 mV from the load of xp6
+* ff_hot. Half the vsg of a source finger at low density falls 30 mV instead, so the drop stays
+* within 25 mV over the corners and the supply.
+xrupper VDD sumlevel VSS rppd w=1u l=46u $ about 12 kohm, with xrlower it halves the vsg of xp10 and leaves 30 mV from the load of xp6
 xrlower sumlevel levelref VSS rppd w=1u l=46u $ matches xrupper, so the ratio holds at every resistor corner
 xp10 levelref levelref VDD VDD sg13_lv_pmos w=64u l=1.6u ng=8 $ eight source fingers at 2.5 uA, a fifth of the sources' density, 0.44 V at tt
 xn7 levelref NBIAS VSS VSS sg13_lv_nmos w=24u l=2u ng=3 $ three bias units, 36 uA at tt, of which the divider takes 16 uA

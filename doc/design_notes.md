@@ -506,3 +506,47 @@ The first `.ci/run` of this design on a clean clone (fold_core drawn and extract
 - Symptom: sndr at ff_hot stopped with 'timestep too small' 1.5 ns after its first clock edge. Cause: as in the clocked static run, the time step through a decision at the default reltol. Fix: one retry at reltol 1e-4 when the record stops early.
 - Symptom: the model and encoder benches stopped in the fit's split deck. Cause: that deck still gave the split four gate lines, from the boosters that were not kept. Fix: the one PCAS line.
 - Symptom: with that mended, the model fit found no bandwidth figures. Cause: the bandwidth bench now computes its stage figures in its post script, which the fit did not run. Fix: the fit runs benches/bandwidth.py on the deck's AC records.
+
+## Summing level between the pairs' and the sources' limits
+
+Symptom: with the level one 49 kohm drop below VDD, the folding bandwidth was 94.6, 104.8, 77.9 and 69.8 MHz at ss_cold, tt, ff_hot and ff_low_hot, and the summing stage of path A 125.3, 147.0, 105.0 and 91.7 MHz (`signoff sim signoff/putfold.toml bandwidth`, fold_core extracted). At ff_hot and ff_low_hot the on device of a saturated folding pair kept 39 and 34 mV of vds against 163 mV of vdss.
+
+Cause: the drop is NBIAS times an rppd, so it rose from 0.21 V at ss_cold to 0.32 V at ff_hot. The two limits it must respect move the other way from each other. A saturated pair's on device stays saturated below a drop that follows the NMOS vt, while the sources' vdss follows their current, which is 134 uA at ss_cold and 253 uA at ff_hot. The table gives both at the summing nodes (operating points of the converter with schematic cells, VIN at 0.68 V, the kit model's vdss). At the fast corners the window is negative, so no level keeps both saturated there, and a vdsat generator with a 50 mV margin would have left the drop near 0.33 V at ff_hot, where the resistor already had it.
+
+| Corner | Largest drop for the pairs | Sources' vdss | Resistor drop at the nodes |
+|---|---|---|---|
+| ss_cold | 0.30 V | 0.195 V | 0.224 V |
+| tt | 0.25 V | 0.228 V | 0.269 V |
+| ff_hot | 0.19 V | 0.275 V | 0.338 V |
+| ff_low_hot | 0.17 V | 0.266 V | 0.325 V |
+
+An ideal source in place of the resistor (drop at sumlevel, the nodes sit about 17 mV lower) gave the summing stage below, with the split's low-frequency current per volt of preamplifier output beside it. The stage keeps rising as the drop falls, but below the sources' vdss their output conductance takes the pairs' current away from the split, so the gain falls with it.
+
+| Drop | ss_cold | tt | ff_hot | ff_low_hot |
+|---|---|---|---|---|
+| 0.16 V | 129.8 MHz, 19.5 uA/V | 161.4 MHz, 17.4 uA/V | 201.6 MHz, 13.3 uA/V | 180.5 MHz, 12.6 uA/V |
+| 0.20 V | 125.7 MHz, 23.1 uA/V | 152.0 MHz, 22.8 uA/V | 178.1 MHz, 18.1 uA/V | 156.1 MHz, 17.0 uA/V |
+| 0.24 V | 124.0 MHz, 24.4 uA/V | 148.7 MHz, 25.7 uA/V | 158.0 MHz, 22.5 uA/V | 130.3 MHz, 20.7 uA/V |
+| 0.28 V | 122.0 MHz, 24.9 uA/V | 139.6 MHz, 26.9 uA/V | 130.1 MHz, 25.1 uA/V | 103.5 MHz, 22.4 uA/V |
+| 0.32 V | 116.4 MHz, 25.1 uA/V | 116.1 MHz, 27.3 uA/V | 104.4 MHz, 25.8 uA/V | 86.3 MHz, 21.8 uA/V |
+
+Fix: sumlevel is taken from a divider of two equal rppd across a diode of eight source fingers (8 by 1.6 um) that runs at a fifth of the sources' density from three NBIAS units. The diode's vsg falls by 62 mV from ss_cold to ff_low_hot, half of it by 31 mV, and the divider's load from the cascode line adds about 30 mV that rises 13 mV, so the drop at sumlevel runs from 0.257 to 0.239 V. The drop sits at the sources' saturation edge at the fast corners, keeps tt where it was, and gives the sources 80 mV at ss_cold. It moves 6 mV from 1.08 to 1.32 V (the resistor drop moved 14 mV), and the bias core current still moves 0.50 to 0.62% over that range. The diode's sink adds 36 uA at tt, and the power bench reads 3.487 mW at tt against 3.445 mW before.
+
+| Corner | Drop at the nodes | Sources' vsd over vdss | Pairs' vds over vdss | Summing stage | Split current per volt | Folding bandwidth |
+|---|---|---|---|---|---|---|
+| ss_cold, before | 0.224 V | 30 mV | 75 mV | 125.3 MHz | 23.5 uA/V | 94.6 MHz |
+| ss_cold, after | 0.273 V | 79 mV | 28 mV | 123.3 MHz | 24.7 uA/V | 92.9 MHz |
+| tt, before | 0.269 V | 41 mV | -18 mV | 147.0 MHz | 26.2 uA/V | 104.8 MHz |
+| tt, after | 0.267 V | 39 mV | -16 mV | 147.4 MHz | 26.1 uA/V | 105.0 MHz |
+| ff_hot, before | 0.338 V | 63 mV | -125 mV | 105.0 MHz | 25.8 uA/V | 77.9 MHz |
+| ff_hot, after | 0.264 V | -14 mV | -68 mV | 155.6 MHz | 22.9 uA/V | 103.8 MHz |
+| ff_low_hot, before | 0.325 V | 59 mV | -130 mV | 91.7 MHz | 22.4 uA/V | 69.8 MHz |
+| ff_low_hot, after | 0.262 V | -7 mV | -84 mV | 131.3 MHz | 20.6 uA/V | 91.9 MHz |
+
+With ss devices at 1.32 V and 0 C the sources keep 62 to 86 mV over vdss for VIN from 0.6 to 1.0 V (31 mV before, at 0.68 V), and the folding bandwidth there is 106.9 MHz (107.9 MHz before). The level costs 11% and 8% of the split's current at ff_hot and ff_low_hot, where each source has 157 and 130 uS of output conductance against 50 uS before.
+
+The held remainder of the drawn core is 20.8, 15.7, 28.4 and 25.4 uA at tt, ss_cold, ff_hot and ff_low_hot (20.8, 15.5, 28.6 and 25.5 uA before), Over the four corners start-up settles in 0.265 to 0.665 us (0.255 to 0.665 us before), the worst phase margin is 61.1 degrees as before, the tanh scale is 21.31 to 27.36 mV (21.26 to 27.35 mV), and static without mismatch gives at most 0.031 LSB of DNL and 0.131 LSB of INL (0.030 and 0.125 LSB) with no missing code and the same range thresholds. Static at tt over five mismatch samples gave an offset sigma of 1.426 mV mean against 1.414 mV on the former circuit. The two netlists draw different samples, so the figures differ by sampling alone, and the split's current per volt at tt did not change.
+
+At ss_cold the level does not hold the summing stage. The split's fingers on one node give 358 uS (gm, gmb and gds at 15.7 uA of held remainder) against about 460 fF: 398 fF on the core side (`signoff run signoff/fold_core.toml`, drawn core, 321 fF on the schematic core), 49 fF on the split's sources and 10 fF of route. That is 124 MHz, as measured. At the fast corners the sources near the saturation edge now add drain capacitance (the core side reads 610 fF at ff_hot against 483 fF before, with the pairs balanced), and the saturated pairs are still 68 to 84 mV into triode.
+
+A copy of the pairs' on device as a follower from VDD (40 fingers of 6 by 0.5 um at 5 uA, gate and drain on VDD) was tried first. It held the pairs within 22 mV of saturation at every corner, but its drop fell from 0.30 V at ss_cold to 0.17 V at ff_low_hot and left the sources 73 and 83 mV into triode at ff_hot and ff_low_hot, with 420 and 470 uS each (operating point only), so it was not kept.
