@@ -545,7 +545,7 @@ Fix: sumlevel is taken from a divider of two equal rppd across a diode of eight 
 
 With ss devices at 1.32 V and 0 C the sources keep 62 to 86 mV over vdss for VIN from 0.6 to 1.0 V (31 mV before, at 0.68 V), and the folding bandwidth there is 106.9 MHz (107.9 MHz before). The level costs 11% and 8% of the split's current at ff_hot and ff_low_hot, where each source has 157 and 130 uS of output conductance against 50 uS before.
 
-The held remainder of the drawn core is 20.8, 15.7, 28.4 and 25.4 uA at tt, ss_cold, ff_hot and ff_low_hot (20.8, 15.5, 28.6 and 25.5 uA before), Over the four corners start-up settles in 0.265 to 0.665 us (0.255 to 0.665 us before), the worst phase margin is 61.1 degrees as before, the tanh scale is 21.31 to 27.36 mV (21.26 to 27.35 mV), and static without mismatch gives at most 0.031 LSB of DNL and 0.131 LSB of INL (0.030 and 0.125 LSB) with no missing code and the same range thresholds. Static at tt over five mismatch samples gave an offset sigma of 1.426 mV mean against 1.414 mV on the former circuit. The two netlists draw different samples, so the figures differ by sampling alone, and the split's current per volt at tt did not change.
+The held remainder of the drawn core is 20.8, 15.7, 28.4 and 25.4 uA at tt, ss_cold, ff_hot and ff_low_hot (20.8, 15.5, 28.6 and 25.5 uA before), Over the four corners start-up settles in 0.265 to 0.665 us (0.255 to 0.665 us before), the worst phase margin is 61.1 degrees as before, the tanh scale is 21.31 to 27.36 mV (21.26 to 27.35 mV), and static without mismatch gives at most 0.031 LSB of DNL and 0.131 LSB of INL (0.031 and 0.125 LSB before) with no missing code and the same range thresholds. Static at tt over five mismatch samples gave an offset sigma of 1.426 mV mean against 1.414 mV on the former circuit. The two netlists draw different samples, so the figures differ by sampling alone, and the split's current per volt at tt did not change.
 
 At ss_cold the level does not hold the summing stage. The split's fingers on one node give 358 uS (gm, gmb and gds at 15.7 uA of held remainder) against about 460 fF: 398 fF on the core side (`signoff run signoff/fold_core.toml`, drawn core, 321 fF on the schematic core), 49 fF on the split's sources and 10 fF of route. That is 124 MHz, as measured. At the fast corners the sources near the saturation edge now add drain capacitance (the core side reads 610 fF at ff_hot against 483 fF before, with the pairs balanced), and the saturated pairs are still 68 to 84 mV into triode.
 
