@@ -52,7 +52,7 @@ xrupper VDD sumlevel VSS rppd w=1u l=46u $ about 12 kohm, with xrlower it halves
 xrlower sumlevel levelref VSS rppd w=1u l=46u $ matches xrupper, so the ratio holds at every resistor corner
 xp10 levelref levelref VDD VDD sg13_lv_pmos w=64u l=1.6u ng=8 $ eight source fingers at 2.5 uA, a fifth of the sources' density, 0.44 V at tt
 xn7 levelref NBIAS VSS VSS sg13_lv_nmos w=24u l=2u ng=3 $ three bias units, 36 uA at tt, of which the divider takes 16 uA
-xp6 sumlevel PCAS PCAS VDD sg13_lv_pmos w=9.1u l=0.8u ng=13 $ 13 interpolator fingers at 5 uA, the cascodes' current density
+xp6 sumlevel PCAS PCAS VDD sg13_lv_pmos w=9.1u l=0.4u ng=13 $ 13 fingers of 0.7 by 0.4 um at 5 uA; at the split's 0.8 um pcas fell with it and starved the coarse pairs' short cascodes at ss_cold
 xn6 PCAS NBIAS levelsink VSS sg13_lv_nmos w=8u l=2u $ two bias units in series, about 5 uA
 xn5 levelsink NBIAS VSS VSS sg13_lv_nmos w=8u l=2u $ as xn6
 xcpcas PCAS VSS cap_cmim w=26u l=26u $ 1 pf, holds pcas against the summing-node swing

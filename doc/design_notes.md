@@ -545,8 +545,27 @@ Fix: sumlevel is taken from a divider of two equal rppd across a diode of eight 
 
 With ss devices at 1.32 V and 0 C the sources keep 62 to 86 mV over vdss for VIN from 0.6 to 1.0 V (31 mV before, at 0.68 V), and the folding bandwidth there is 106.9 MHz (107.9 MHz before). The level costs 11% and 8% of the split's current at ff_hot and ff_low_hot, where each source has 157 and 130 uS of output conductance against 50 uS before.
 
-The held remainder of the drawn core is 20.8, 15.7, 28.4 and 25.4 uA at tt, ss_cold, ff_hot and ff_low_hot (20.8, 15.5, 28.6 and 25.5 uA before), Over the four corners start-up settles in 0.265 to 0.665 us (0.255 to 0.665 us before), the worst phase margin is 61.1 degrees as before, the tanh scale is 21.31 to 27.36 mV (21.26 to 27.35 mV), and static without mismatch gives at most 0.031 LSB of DNL and 0.131 LSB of INL (0.031 and 0.125 LSB before) with no missing code and the same range thresholds. Static at tt over five mismatch samples gave an offset sigma of 1.426 mV mean against 1.414 mV on the former circuit. The two netlists draw different samples, so the figures differ by sampling alone, and the split's current per volt at tt did not change.
+The held remainder of the drawn core is 20.8, 15.7, 28.4 and 25.4 uA at tt, ss_cold, ff_hot and ff_low_hot (20.8, 15.5, 28.6 and 25.5 uA before). Over the four corners start-up settles in 0.265 to 0.665 us (0.255 to 0.665 us before), the worst phase margin is 61.1 degrees as before, the tanh scale is 21.31 to 27.36 mV (21.26 to 27.35 mV), and static without mismatch gives at most 0.031 LSB of DNL and 0.131 LSB of INL (0.031 and 0.125 LSB before) with no missing code and the same range thresholds. Static at tt over five mismatch samples gave an offset sigma of 1.426 mV mean against 1.414 mV on the former circuit. The two netlists draw different samples, so the figures differ by sampling alone, and the split's current per volt at tt did not change.
 
 At ss_cold the level does not hold the summing stage. The split's fingers on one node give 358 uS (gm, gmb and gds at 15.7 uA of held remainder) against about 460 fF: 398 fF on the core side (`signoff run signoff/fold_core.toml`, drawn core, 321 fF on the schematic core), 49 fF on the split's sources and 10 fF of route. That is 124 MHz, as measured. At the fast corners the sources near the saturation edge now add drain capacitance (the core side reads 610 fF at ff_hot against 483 fF before, with the pairs balanced), and the saturated pairs are still 68 to 84 mV into triode.
 
 A copy of the pairs' on device as a follower from VDD (40 fingers of 6 by 0.5 um at 5 uA, gate and drain on VDD) was tried first. It held the pairs within 22 mV of saturation at every corner, but its drop fell from 0.30 V at ss_cold to 0.17 V at ff_low_hot and left the sources 73 and 83 mV into triode at ff_hot and ff_low_hot, with 420 and 470 uS each (operating point only), so it was not kept.
+
+## Offset margin from the split and the comparator
+
+Symptom: with the replica source 2% wide (held remainder 20.8 uA at tt), the static bench over CI's 20 samples at tt gave an offset sigma of 1.503 mV mean (limit 1.5 mV) and INL of 0.44 to 1.06 LSB, one sample over 1 LSB (`signoff sim signoff/putfold.toml static --corner tt --samples 20`, fold_core extracted, commit 27ce610). The design before it, with 23.7 uA of remainder, gave 1.607 mV in its clean-clone run.
+
+Cause: `python3 benches/budget.py --samples 8 interpolator comparator fold_core` on the same commit (schematic cells, tt) gave the interpolator split 0.204 LSB, the comparator with its latch 0.159 LSB and fold_core 0.139 LSB, which with the preamplifier's 0.085 and the rest's 0.030 from the earlier run add to 0.307 LSB against 0.309 LSB for the whole converter. Read by comparator, the split's error is 0.10 LSB at the full-weight crossings (fine comparators 0 and 4) and 0.32 LSB at the equal-weight ones (2 and 6): there each split device carries the DC of a node that sits half a fold off its own crossing, while the signal slope is the smaller sum of two folders away from their zeros. The comparator's share is the gain device's VT spread and the latch's offset, both divided by the feedback resistance, and the input sink's current spread, which is not.
+
+Fix: the split's fingers are 0.7 by 0.8 um (the replica's cascode and the PCAS generator xp6 follow), the feedback resistor is 75 kohm, and the input sink is 20 by 16 um in two fingers on one drain. The replica source is back at one finger's width, which gives the remainder back (23.6 uA at tt, 17.5 uA at ss_cold on the drawn core) and about 4 MHz of folding bandwidth at ss_cold. Runs on the way, static at tt over CI's samples with the fold_core extracted (each netlist draws its own samples, so only the means compare):
+
+| Step | Offset sigma, mean | Folding bandwidth, ss_cold and tt |
+|---|---|---|
+| replica 2% wide (27ce610) | 1.503 mV, 20 samples | 94.6 and 104.8 MHz |
+| split 0.8 um alone | not run | 80.5 and 89.4 MHz |
+| split 0.6 um, feedback 100 kohm | not run | 82.7 MHz at ss_cold; comparator stage 166 MHz |
+| split 0.8 um, feedback 75 kohm, one-finger 20 by 16 um sink, replica 2% wide | 1.010 mV, first 7 samples | 77.3 and 94.3 MHz; comparator damping 0.74 at ss_cold |
+| as above, replica one finger wide | see the next table | 81.4 and 99.0 MHz |
+| as above, sink in two fingers | not run alone | 78.8 MHz at ss_cold with the 2% replica; damping 0.68 |
+
+The long split fingers cost about a fifth of the summing-node pole, as the ss_cold rows show, and the feedback resistor moves the comparator loop from about 240 to 180 MHz at ss_cold with damping 0.63, which costs the chain little because the loop no longer peaks. The summing level of the previous entry then gives the fast corners back.
