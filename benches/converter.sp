@@ -20,6 +20,15 @@ aout [q0 q1 q2 q3 q4 q5] [d0 d1 d2 d3 d4 d5] tovolts
 * the bridges and the encoder would otherwise force trtol down to 1 and triple the run time
 .option xtrtol=7
 
+* KLU in place of Sparse 1.3: the same codes for a fifth less CPU, and the operating point and the
+* decisions that stopped under Sparse pass (design notes, converter transients stopped at decisions)
+.option klu
+
+* XSPICE clamps each code model input to 0.1 V of movement per Newton iteration and counts every
+* clamp as non-convergence without naming a node. The bridge only samples these nodes, so the
+* clamp is lifted, and a transient that stops names its trouble node in place of 'cause unrecorded'.
+.option convabsstep=10
+
 * trapezoidal steps need a quarter fewer Newton iterations here than gear; the sndr bench sets gear
 * after this include (design notes, trapezoidal sndr run stopped at ff_hot)
 .option method=trap

@@ -13,6 +13,6 @@ xtail TAIL VSS VSS rppd w=1u l={55u / pairs}  $ about 14 kohm for one pair, the 
 
 * feedback and input sink
 * A range comparator is fed by two coarse pairs, so its load, sink and tail follow the number of pairs.
-xrf OUT FB VSS rppd w=0.5u l=96u  $ about 50 kohm as in the fine stage; at 30 kohm the coarse offset was 2 mV sigma at the input
+xrf OUT FB VSS rppd w=0.5u l=96u  $ about 50 kohm; at 30 kohm the coarse offset was 2 mV sigma at the input
 xsink FB NBIAS VSS VSS sg13_lv_nmos w={6u * pairs} l=8u  $ about 2.8 uA a pair, the low end of a coarse pair's dc over the corners
 .ends coarse_transimpedance
