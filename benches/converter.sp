@@ -20,6 +20,15 @@ aout [q0 q1 q2 q3 q4 q5] [d0 d1 d2 d3 d4 d5] tovolts
 * the bridges and the encoder would otherwise force trtol down to 1 and triple the run time
 .option xtrtol=7
 
-* trapezoidal steps need a quarter fewer Newton iterations here than gear; the sndr bench sets gear
-* after this include (design notes, trapezoidal sndr run stopped at ff_hot)
+* KLU gives the codes of Sparse 1.3 for a fifth less CPU, and passes an operating point and a decision
+* at which Sparse stopped (design notes, converter transients stopped at decisions)
+.option klu
+
+* XSPICE holds each code model input to a quarter of its value or 0.1 V of movement per Newton
+* iteration and counts each hold as non-convergence without naming a node. The bridge only samples
+* these nodes, so the limit is lifted, and a stopped transient names its node, not 'cause unrecorded'.
+.option convabsstep=10
+
+* trapezoidal steps need about a fifth fewer Newton iterations here than gear for the same codes;
+* the hold bench sets gear after this include
 .option method=trap

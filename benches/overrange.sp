@@ -20,7 +20,8 @@ vin vinsrc 0 pwl(0 {vfirst-(start-period)*slope} {start-period+(conversions-1)*p
 set wr_singlescale
 set wr_vecnames
 save vinsrc clk rst d0 d1 d2 d3 d4 d5 xdut.tap5 xdut.tap21
-tran 1n 3.4u
+* step ceiling as in the sndr bench
+tran 1n 3.4u 0 2n
 wrdata ramp.txt v(vinsrc) v(clk) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.tap5) v(xdut.tap21)
 .endc
 .end

@@ -15,23 +15,13 @@ vin vinsrc 0 sin({centre} {amplitude} {fin} 0)
 
 .include converter.sp
 
-* gear in place of the converter deck's trapezoidal steps: a sampling edge can find a comparator
-* at its threshold at any input frequency, and a trapezoidal run then stopped with 'timestep too small'
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames
 save vinsrc clk rst d0 d1 d2 d3 d4 d5 xdut.tap5 xdut.tap21
-tran 1n 6.6u
-* a stop at a decision comes from the time step through the regeneration, so the one retry
-* tightens reltol, as the static bench's clocked run does
-let stopped = time[length(time) - 1]
-if stopped < 6.59u
-  echo sndr run stopped early, run again at reltol 1e-4
-  option reltol=1e-4
-  tran 1n 6.6u
-end
+* A 2 ns ceiling on the step gives the codes of the 1 ns print step at tt, where 5 ns moved six of them.
+* There is no retry after a stop: the encoder's co-simulation cannot run a second transient in one session.
+tran 1n 6.6u 0 2n
 wrdata sndr.txt v(vinsrc) v(clk) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.tap5) v(xdut.tap21)
 .endc
 .end
