@@ -162,22 +162,22 @@ The landed redesign met the offset rows with little margin and reached half the 
      - The transimpedance stage is not a separate pole; the comparator input and its output form one loop, near 118 MHz of natural frequency and 0.6 damping, against a target of 280 MHz.
      - serious
      - The loop is budgeted and measured as one: the gain device carries about twice its current, the latch's pass devices load the output as a plain capacitance, the comparators sit 20 um from the interpolator, and a smaller coarse and range comparator of the same topology pays for part of the current.
-     - ``bandwidth`` fits the loop's natural frequency and damping at each corner (`signoff sim`): 239, 258, 282 and 275 MHz at ss_cold, tt, ff_hot and ff_low_hot, damping 0.58 to 0.61; the comparator stage's own -3 dB point is 276 to 320 MHz. 280 MHz is missed at ss_cold, tt and ff_low_hot. ``stability`` breaks each comparator in its differential and its common mode (fine, coarse and range): at least 61.3 degrees at tt.
+     - ``bandwidth`` fits the loop's natural frequency and damping at each corner (`signoff sim`, fold_core extracted): 180, 191, 210 and 204 MHz at ss_cold, tt, ff_hot and ff_low_hot, damping 0.59 to 0.64, with the 75 kohm feedback resistor that the offset needed; the comparator stage's own -3 dB point is 197 to 230 MHz. Before that resistor the loop reached 239 to 282 MHz with damping 0.58 to 0.61 and peaked. 280 MHz is missed at every corner. ``stability`` breaks each comparator in its differential and its common mode (fine, coarse and range): 61.1 to 63.3 degrees over the four corners.
    * - U2
      - The summing node cannot reach 400 MHz by capacitance alone, and the remainder spreads with the replica's Vsd.
      - serious
      - The replica hangs from its own cascode on the split's gate line, so its drain sits at the summing-node level; a regulated cascode on each node was built and measured and not kept (design notes, Boosters not kept).
-     - ``fold_core_remainder`` on the schematic core (`signoff sim --schematic`): the replica level within 7 mV of the summing nodes at every corner, remainder 17.6, 23.7, 32.7 and 29.2 uA at ss_cold, tt, ff_hot and ff_low_hot (row held_remainder now 15 to 35 uA). Summing stage 157, 185, 139 and 122 MHz; with the boosters it fell to 112.5 MHz at ss_cold. The folding bandwidth row stays in signoff/pending with the stage table.
+     - ``fold_core_remainder`` on the drawn core (`signoff run signoff/fold_core.toml`): remainder 17.8, 23.4, 31.0 and 27.9 uA at ss_cold, tt, ff_hot and ff_low_hot (row held_remainder 15 to 35 uA). Summing stage of path A 107, 127, 148 and 131 MHz (`bandwidth`, 0.8 um split fingers); with the boosters it fell to 112.5 MHz at ss_cold on the earlier split. The folding bandwidth row stays in signoff/pending with the stage table.
    * - U3
      - With fast devices at 1.08 V and 70 C, the top-tap preamplifiers' input devices run in triode and the top codes compress.
      - serious
      - The preamplifier loads hang from VDD without the shared drop, with narrower bleed sources and longer input devices of the same area, so the input devices keep their Vds; the plan's raised summing level was built with wide sources and not kept for its offset.
-     - ``static`` at ff_low_hot, now a locked corner, in the clean-clone run: DNL 0.031 and INL 0.127 LSB with no missing code, against 0.73 and 2.60 LSB for the landed design (`make crossed` then). The saturated-output margin of the folding pairs is negative at ff_hot and ff_low_hot, which costs summing-stage bandwidth there (signoff/pending).
+     - ``static`` at ff_low_hot, now a locked corner, in the clean-clone run: DNL 0.031 and INL 0.127 LSB with no missing code, against 0.73 and 2.60 LSB for the landed design (`make crossed` then). The saturated folding pairs' on devices are still 68 to 84 mV into triode at ff_hot and ff_low_hot; the summing level from a low-density source diode (design notes, Summing level between the pairs' and the sources' limits) halved that and gave those corners' summing stage 148 and 131 MHz against 118 and 103 MHz with the resistor drop.
    * - U4
      - The shares added to more than their own target, and 1.3 mV holds a draw of 20 samples only 85% of the time; the target is 1.15 mV.
      - serious
-     - Shares stated at the equal-weight crossing; sources kept at 15 fingers of 8 by 1.6 um after the wide sources raised the offset.
-     - ``static`` over CI's 20 samples at tt (see the results table); the second draw (`--seed`) was not run on this design. The 1.15 mV target is not reached.
+     - Shares measured by comparator as well as by block: the split's error is three times larger at the equal-weight crossings. The split's fingers are 0.8 um long, the comparator's feedback resistor 75 kohm and its input sink 320 um2 (design notes, Offset margin from the split and the comparator); sources kept at 15 fingers of 8 by 1.6 um after the wide sources raised the offset.
+     - ``static`` over CI's 20 samples at tt (see the results table) and over a second draw (`--seed 2`, README, longer runs); the design before this change gave 1.503 mV and one sample at 1.06 LSB.
    * - U5
      - A 600 MHz VIN node lowers the preamplifier gain; the levers' power was not tabled.
      - serious

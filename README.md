@@ -23,15 +23,16 @@ clock driver: CLK to the 17 comparators and the encoder
 | Block | File | Function |
 |---|---|---|
 | ladder | cells/ladder.sp | 52 rppd units of 400 ohm from REFT to VSS, taps decoupled to VSS |
-| bias | cells/bias.sp | beta multiplier on one rppd, start-up injector, NBIAS, PBIAS and the PCAS level |
-| preamp | cells/preamp.sp | NMOS pair, 56 uA tail, rppd loads with a shared drop that bounds the high output |
+| bias | cells/bias.sp | cascoded beta multiplier on one rppd with start-up injectors, NBIAS, PBIAS, the summing level from a low-density source diode, and PCAS |
+| preamp | cells/preamp.sp | NMOS pair, 56 uA tail, rppd loads from VDD with PMOS bleed sources |
 | averaging | cells/averaging.sp | rppd between neighbouring preamplifier outputs |
 | fold_core | cells/fold_core.sp, layout/fold_core.tcl | both folders' 26 pairs with 25 uA tails, and the summing-node sources fed from a replica of the folders' DC; drawn, checked and extracted |
 | coarse_pair | cells/coarse_pair.sp | NMOS pair with folded PMOS current outputs |
-| interpolator | cells/interpolator.sp | 32 PMOS cascodes that divide the summing-node currents among the fine comparators |
+| interpolator | cells/interpolator.sp | 28 PMOS cascodes of 0.7 by 0.8 um fingers that divide the summing-node currents among the fine comparators |
 | transimpedance | cells/transimpedance.sp | comparator input stage, resistive-feedback transimpedance amplifier |
 | latch | cells/latch.sp | comparator decision, transmission-gate latch and NAND-latch output |
-| comparator | cells/comparator.sp | two transimpedance stages and the latch, not a listed cell |
+| coarse_transimpedance, coarse_latch | cells/coarse_transimpedance.sp, cells/coarse_latch.sp | the smaller input stage and latch of the coarse and range comparators |
+| comparator | cells/comparator.sp | two transimpedance stages and the latch (75 kohm feedback), and the coarse comparator, not listed cells |
 | clock_driver | cells/clock_driver.sp | CLK to CLKI and CLKBI |
 | encoder | rtl/encoder.sv | circular fine code, coarse thermometer and range flags to registered binary |
 | top | cells/putfold.sp | the converter, not a listed cell |
@@ -107,7 +108,12 @@ Longer runs are make targets or design-time `signoff sim` runs, and their result
 | `signoff sim signoff/putfold.toml sndr --corner tt` | 2026-12-21 | the landed circuits (commit 442a080) with the sine started at t = 0: SNDR 36.14 dB at 2.34375 MHz, against 35.12 dB in the clean-clone run with the sine started at the first sampling edge | schematic, core extracted |
 | `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-21 | the merged circuits with summing-node sources of 44 fingers of 8 by 0.8 um (not kept): 11 of the 20 CI samples gave offset sigma 1.27 to 2.59 mV (mean of the first five 1.81 mV) and INL up to 1.18 LSB; with the sources back at 15 fingers of 8 by 1.6 um the first 11 samples gave 0.86 to 1.90 mV (mean 1.43 mV) and INL up to 0.93 LSB before the run was stopped for the clean-clone run | schematic |
 | `signoff sim signoff/putfold.toml bandwidth --corner ss_cold,tt,ff_hot,ff_low_hot` | 2026-12-21 | this design: folding bandwidth 112.0, 122.0, 95.3 and 86.7 MHz; with the boosters (not kept) 101.3 MHz at ss_cold, and without them but with the wide sources 103.4 MHz at ss_cold | schematic |
-| `signoff sim signoff/fold_core.toml fold_core_remainder --schematic --corner tt,ss_cold,ff_hot,ff_low_hot` | 2026-12-21 | this design: held remainder 23.7, 17.6, 32.7 and 29.2 uA, replica level within 7 mV of the summing nodes | schematic |
+| `signoff sim signoff/fold_core.toml fold_core_remainder --schematic --corner tt,ss_cold,ff_hot,ff_low_hot` | 2026-12-21 | design of commit cf3a976: held remainder 23.7, 17.6, 32.7 and 29.2 uA, replica level within 7 mV of the summing nodes | schematic |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-21 | commit 27ce610 (replica source 2% wide): INL 0.44 to 1.06 LSB, one sample above 1 LSB, offset sigma 1.503 mV mean (missed) | schematic, core extracted |
+| `python3 benches/budget.py --samples 8 --cores 3 interpolator comparator fold_core` | 2026-12-21 | commit 27ce610: interpolator 0.204 LSB (0.10 at the full-weight crossings, 0.32 at the equal-weight ones), comparator with its latch 0.159, fold_core 0.139; the preamplifier and the rest not run again (0.079 and 0.026 in the earlier run) | schematic |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-21 | split at 0.8 um, feedback 75 kohm, one-finger 20 by 16 um sink, resistor level: offset sigma 1.220 mV mean, worst INL 0.997 LSB; the same with the replica 2% wide, 1.010 mV over the first 7 samples (stopped) | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20 --seed 2` | 2026-12-21 | final design (the circuits of commit 7e3ce73), a second draw of 20 samples: INL 0.32 to 0.76 LSB, offset sigma 1.140 mV mean, DNL 0.030 LSB, no missing code | schematic, core extracted |
+| `signoff sim signoff/putfold.toml bandwidth --corner ss_cold,tt,ff_hot,ff_low_hot` | 2026-12-21 | final design: folding bandwidth 83.9, 96.8, 98.4 and 92.0 MHz, summing stage of path A 106.9, 127.3, 148.3 and 131.1 MHz | schematic, core extracted |
 
 No binding row applies at 9.84375 MHz on the transistors. The specification asks 33 dB of the model there, at the slow corner, as a stretch row. The crossed cases and their misses are listed in signoff/pending.
 
@@ -119,10 +125,12 @@ The 26 pairs stand in tap order (OP0 to OP25) in one row, each an eight-finger d
 
 ![fold_core as drawn](doc/fold_core.png)
 
-| Figure (extracted core, `signoff run signoff/fold_core.toml`) | tt | ss_cold | ff_hot | ff_low_hot |
+| Figure (extracted core, `signoff run signoff/fold_core.toml`, commit 7e3ce73) | tt | ss_cold | ff_hot | ff_low_hot |
 |---|---|---|---|---|
-| held remainder, smallest of the four summing nodes | 23.7 uA | 17.6 uA | 32.7 uA | 29.2 uA |
-| summing-node capacitance of the core, IA / IAN / IB / IBN | 466 / 471 / 463 / 469 fF | 452 / 457 / 449 / 455 fF | 483 / 488 / 480 / 486 fF | 478 / 483 / 475 / 481 fF |
+| held remainder, smallest of the four summing nodes | 23.4 uA | 17.8 uA | 31.0 uA | 27.9 uA |
+| summing-node capacitance of the core, IA / IAN / IB / IBN | 505 / 510 / 502 / 508 fF | 406 / 411 / 403 / 409 fF | 756 / 761 / 753 / 759 fF | 710 / 716 / 707 / 713 fF |
+
+The capacitance includes the sources' drains, which grow at the fast corners because the summing level holds the sources at the edge of saturation there (design notes, Summing level between the pairs' and the sources' limits).
 
 The drawing of the earlier circuit, with odd taps on its left half and even taps on its right and the replica on a lift resistor, gave 20.2, 11.7 and 35.3 uA of remainder at tt, ss_cold and ff_hot and about 420 fF a node. Pairs in tap order cost about 25 fF a summing node, because all four lines now run the whole pair row.
 

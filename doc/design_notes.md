@@ -569,3 +569,11 @@ Fix: the split's fingers are 0.7 by 0.8 um (the replica's cascode and the PCAS g
 | as above, sink in two fingers | not run alone | 78.8 MHz at ss_cold with the 2% replica; damping 0.68 |
 
 The long split fingers cost about a fifth of the summing-node pole, as the ss_cold rows show, and the feedback resistor moves the comparator loop from about 240 to 180 MHz at ss_cold with damping 0.63, which costs the chain little because the loop no longer peaks. The summing level of the previous entry then gives the fast corners back.
+
+## Coarse comparator without a flip at ss_cold
+
+Symptom: with the split at 0.8 um and the PCAS generator xp6 lengthened to match it, the static bench at ss_cold gave no figure: coarse comparator 5 never flipped in the clocked staircase, and its DC balance read -10.4 uA against about -1.9 uA for coarse comparators 1 to 3 (`signoff sim signoff/putfold.toml static --corner ss_cold --samples 0`).
+
+Cause: the coarse pairs' cascodes (10 fingers of 0.7 by 0.15 um) hang from the same PCAS line, and a longer xp6 lowers PCAS by its larger vsg. That keeps the summing nodes at the level but moves the short coarse cascodes' sources down with it. Their operating point was not read; the comparator flips again with the former PCAS.
+
+Fix: xp6 stays at 0.4 um, so the summing nodes sit that vsg difference above the level. Static at ss_cold and tt then gave DNL 0.029 and 0.030 LSB with both range thresholds in their rows, and the folding bandwidth was 83.9, 96.8, 98.4 and 92.0 MHz at ss_cold, tt, ff_hot and ff_low_hot against 83.5, 95.6, 92.8 and 84.8 MHz with the long xp6 (`signoff sim`, fold_core extracted).
