@@ -577,3 +577,25 @@ Symptom: with the split at 0.8 um and the PCAS generator xp6 lengthened to match
 Cause: the coarse pairs' cascodes (10 fingers of 0.7 by 0.15 um) hang from the same PCAS line, and a longer xp6 lowers PCAS by its larger vsg. That keeps the summing nodes at the level but moves the short coarse cascodes' sources down with it. Their operating point was not read; the comparator flips again with the former PCAS.
 
 Fix: xp6 stays at 0.4 um, so the summing nodes sit that vsg difference above the level. Static at ss_cold and tt then gave DNL 0.029 and 0.030 LSB with both range thresholds in their rows, and the folding bandwidth was 83.9, 96.8, 98.4 and 92.0 MHz at ss_cold, tt, ff_hot and ff_low_hot against 83.5, 95.6, 92.8 and 84.8 MHz with the long xp6 (`signoff sim`, fold_core extracted).
+
+## Converter transients stopped at decisions
+
+Symptom: in the clean-clone run of commit cf3a976 the ramp at ff_low_hot stopped with 'timestep too small' (302.295 ns, step 1.25e-21 s, 'cause unrecorded') and the sndr record at ss_cold gave no figure. On commit 27ce610 the same ramp ran to the end, but the sndr record on gear steps did not finish within signoff's 30-minute time-out at tt or at ss_cold (29.5 CPU minutes each, no stop). Run with ngspice alone on the deck that signoff wrote, the tt record took 33.5 CPU minutes.
+
+Cause: the ramp stopped 2.3 ns after a rising clock edge, while the 17 latches regenerated and fine comparator 2 resolved slowly from near its threshold. Newton then spent 1414 iterations on the next time point, about 14 attempts at its limit of 100, while the step was cut by eight each time down to the minimum of 1e-20 s, so the step size did not matter. No node was named because the one flag that kept Newton going was XSPICE's own. It holds every code model input to a quarter of its value or 0.1 V of movement per iteration and counts each hold as non-convergence without a node, and the bridge samples CLKI and every comparator output. The same deck passed that edge with KLU, with gear steps, with that limit lifted, or with xmu = 0.4. Because any change to the arithmetic carried the run past it, the stop is taken to be numerical rather than a property of the circuit, but its origin was not found. The cf3a976 sndr deck at ss_cold, run alone, failed earlier still, at its operating point: under Sparse 1.3, gmin stepping met a singular matrix at the ladder, source stepping failed, and the transient operating point went to NaN. The retry at reltol 1e-4 that the sndr bench gained after the first clean-clone run could not have helped. The co-simulated encoder cannot run a second transient in one ngspice session ('This VVP simulation has already run and can not be reused'), so a retry would run without an encoder. The run time came from the 1541 PSP transistors, whose evaluation takes nine tenths of the CPU time at about 20 ms a Newton iteration, and from the 1 ns step ceiling that the 1 ns print step sets.
+
+Fix: the converter deck uses KLU and lifts the input limit (`.option klu convabsstep=10`). The sndr bench runs trapezoidal steps as the ramp and overrange benches do, and the ramp, sndr and overrange benches set a 2 ns step ceiling (`tran 1n T 0 2n`). The sndr retry is removed. With these settings the cf3a976 ramp at ff_low_hot ran to the end with 64 codes and 1 LSB of worst error, and the cf3a976 sndr record at ss_cold gave 36.79 dB (with a 5 ns ceiling). Whole sndr records at tt on commit 27ce610, run with ngspice alone on the deck that signoff wrote, on a machine shared with other runs:
+
+| Integration, solver, input limit, step ceiling | CPU (s) | Newton iterations | Time points | SNDR (dB) | Codes unlike the old deck |
+|---|---|---|---|---|---|
+| gear, Sparse, limit held, 1 ns (old deck) | 2012 | 69311 | 18183 | 36.846 | 0 |
+| gear, KLU, limit lifted, 1 ns | 1537 | 69135 | 18186 | 36.846 | 0 |
+| gear, KLU, limit lifted, 2 ns | 1376 | 62055 | 15711 | 36.719 | 1 |
+| gear, KLU, limit lifted, 5 ns | 1228 | 59726 | 14538 | 36.495 | 4 |
+| trapezoidal, KLU, limit lifted, 1 ns | 1335 | 57430 | 14888 | 36.846 | 0 |
+| trapezoidal, KLU, limit lifted, 2 ns (kept) | 1112 | 49739 | 12346 | 36.846 | 0 |
+| trapezoidal, KLU, limit lifted, 5 ns | 1024 | 46877 | 11139 | 36.427 | 7 |
+| trapezoidal, KLU, limit lifted, 5 ns, reltol 2e-3 | 809 | 38771 | 9160 | 35.948 | 16 |
+| trapezoidal, KLU, limit lifted, 5 ns, reltol 1e-4 | 1865 | 89649 | 23569 | 36.719 | 1 |
+
+KLU and the lifted limit together changed no code. KLU cut the factor and solve time from 515 to 97 s, and the lifted limit saved under 1% of the iterations on a 0.6 us piece. The time points that the ceiling adds lie in the hold and track phases, where the truncation error control alone allowed steps long enough to move codes, so 5 ns moved up to seven codes and was not kept. reltol 2e-3 moved 16. On 0.6 us pieces of the same deck, vntol 1e-5 and abstol 1e-10 saved 1% and 5% of the iterations and were not kept. The hold bench keeps its gear steps, reltol 1e-4 and the 1 ns ceiling, and gains KLU and the lifted limit through the converter deck.
