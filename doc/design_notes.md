@@ -304,6 +304,14 @@ The static bench with 20 samples at tt (the CI samples, clocked comparator offse
 
 A second draw of 20 samples (`--seed 2`) gave 0.44 to 0.98 LSB and 1.467 mV at attempt 4, and 0.44 to 0.85 LSB and 1.385 mV at attempt 5 (with the 12-step staircase). With attempt 5 both rows are met in both draws, the INL row on the CI samples by 0.03 LSB.
 
+| Attempt | What changed | INL over the 20 samples (LSB) | Samples above 1 LSB | Offset sigma, mean (mV) |
+|---|---|---|---|---|
+| 6 | transimpedance loop near 250 MHz, replica at the summing level, core redrawn (cf3a976) | 0.46 to 0.95 | 0 | 1.607 (clean-clone run) |
+| 7 | replica source 2% wide (27ce610) | 0.44 to 1.06 | 1 | 1.503 |
+| 8 | split 0.8 um, feedback 75 kohm, 320 um2 sink, summing level from a source diode | up to 0.758 | 0 | 1.108 (clean-clone run) |
+
+Attempt 8 gave 0.32 to 0.76 LSB and 1.140 mV on the second draw.
+
 ## Trapezoidal sndr run stopped at ff_hot
 
 Symptom: in a clean-clone run of .ci/run on the final design, the sndr bench at ff_hot stopped with 'timestep too small' at 1.80 us of its record and gave no figure; tt and ss_cold converged.
@@ -565,8 +573,10 @@ Fix: the split's fingers are 0.7 by 0.8 um (the replica's cascode and the PCAS g
 | split 0.8 um alone | not run | 80.5 and 89.4 MHz |
 | split 0.6 um, feedback 100 kohm | not run | 82.7 MHz at ss_cold; comparator stage 166 MHz |
 | split 0.8 um, feedback 75 kohm, one-finger 20 by 16 um sink, replica 2% wide | 1.010 mV, first 7 samples | 77.3 and 94.3 MHz; comparator damping 0.74 at ss_cold |
-| as above, replica one finger wide | see the next table | 81.4 and 99.0 MHz |
+| as above, replica one finger wide | 1.220 mV, 20 samples, worst INL 0.997 LSB | 81.4 and 99.0 MHz |
 | as above, sink in two fingers | not run alone | 78.8 MHz at ss_cold with the 2% replica; damping 0.68 |
+
+The final design adds the summing level of the previous entry and keeps the PCAS generator at 0.4 um (next entry). Over CI's 20 samples its clean-clone run gave 1.108 mV mean and INL of at most 0.758 LSB, and a second draw (`--seed 2`) 1.140 mV and at most 0.756 LSB, both under the 1.15 mV target. Its folding bandwidth is 83.9, 96.8, 98.4 and 92.0 MHz at ss_cold, tt, ff_hot and ff_low_hot.
 
 The long split fingers cost about a fifth of the summing-node pole, as the ss_cold rows show, and the feedback resistor moves the comparator loop from about 240 to 180 MHz at ss_cold with damping 0.63, which costs the chain little because the loop no longer peaks. The summing level of the previous entry then gives the fast corners back.
 
