@@ -114,7 +114,7 @@ Longer runs are make targets or design-time `signoff sim` runs, and their result
 | `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-21 | split at 0.8 um, feedback 75 kohm, one-finger 20 by 16 um sink, resistor level: offset sigma 1.220 mV mean, worst INL 0.997 LSB; the same with the replica 2% wide, 1.010 mV over the first 7 samples (stopped) | schematic, core extracted |
 | `signoff sim signoff/putfold.toml static --corner tt --samples 20 --seed 2` | 2026-12-21 | final design (the circuits of commit 7e3ce73), a second draw of 20 samples: INL 0.32 to 0.76 LSB, offset sigma 1.140 mV mean, DNL 0.030 LSB, no missing code | schematic, core extracted |
 | `signoff sim benches/crossed.toml scale startup stability bandwidth static --samples 0` | 2026-12-21 | final design at ss devices 1.32 V 0 C, ff devices with wcs passives, ss devices with bcs passives: tanh scale 20.80, 25.63 and 21.87 mV; start-up 0.455, 0.415 and 0.485 us; phase margin 60.3, 63.3 and 60.7 degrees; folding bandwidth 97.9, 86.8 and 102.6 MHz; static DNL 0.031 and 0.029 LSB, INL 0.102 and 0.109 LSB, no missing code in the first two (the third not finished when this was written); ramp and sndr not run there (signoff/pending) | schematic, core extracted |
-| ngspice alone on the ramp deck that `signoff sim signoff/putfold.toml ramp --corner tt` wrote (its 20-minute run had timed out on the shared machine) | 2026-12-21 | final design with the final transient settings: 64 codes, 1 LSB of worst error (benches/ramp.py on its record); the sndr deck at tt was still running when this was written | schematic, core extracted |
+| ngspice alone on the ramp and sndr decks that `signoff sim signoff/putfold.toml ramp sndr --corner tt` wrote | 2026-12-21 | final design with the final transient settings: ramp 64 codes and 1 LSB of worst error, and sndr 36.08 dB at 2.34375 MHz (benches/ramp.py and benches/sndr.py on the records of the two decks, each run alone after its 20-minute signoff run had timed out) | schematic, core extracted |
 | `signoff sim signoff/putfold.toml bandwidth --corner ss_cold,tt,ff_hot,ff_low_hot` | 2026-12-21 | final design: folding bandwidth 83.9, 96.8, 98.4 and 92.0 MHz, summing stage of path A 106.9, 127.3, 148.3 and 131.1 MHz | schematic, core extracted |
 
 No binding row applies at 9.84375 MHz on the transistors. The specification asks 33 dB of the model there, at the slow corner, as a stretch row. The crossed cases and their misses are listed in signoff/pending.
