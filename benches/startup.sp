@@ -10,7 +10,8 @@ bias start-up from a 1 us and a 100 us supply ramp
 * bleed units, the four stacked tail units of every coarse and range pair, the core's tail-line unit,
 * and the reference and input sink of both transimpedance stages of every fine, coarse and range
 * comparator (a range comparator's sink is two pairs wide). pbias carries the coarse and range pairs'
-* sources and pcas every cascode finger, the replica's in the core included.
+* sources and pcas every cascode finger: the interpolator's 268 split fingers of 0.7 by 0.8 um, the
+* coarse and range pairs' cascodes and the core replica's two 42-finger cells.
 
 * fast ramp copy
 vfast vfast 0 pwl(0 0 1u {vdd})
@@ -23,7 +24,7 @@ xbleedf vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m={4*preamps}
 xcoarsef vfast nbf 0 0 sg13_lv_nmos w=8u l=2u m={4*coarse_pairs}
 xfoldf vfast nbf 0 0 sg13_lv_nmos w=8u l=2u
 xreff vfast nbf 0 0 sg13_lv_nmos w=3.6u l=8u m={2*fine}
-xsinkf vfast nbf 0 0 sg13_lv_nmos w=10u l=8u m={2*fine}
+xsinkf vfast nbf 0 0 sg13_lv_nmos w=20u l=16u ng=2 m={2*fine}
 xcreff vfast nbf 0 0 sg13_lv_nmos w=1u l=8u m={2*(coarse+range)}
 xcsinkf vfast nbf 0 0 sg13_lv_nmos w=6u l=8u m={2*(coarse+2*range)}
 xwiref nbf 0 cap_cmim w=36u l=36u
@@ -31,9 +32,9 @@ xwiref nbf 0 cap_cmim w=36u l=36u
 xsrcf sumf pbf vfast vfast sg13_lv_pmos w=16u l=2u ng=2 m={2*coarse_pairs}
 xwirepf pbf 0 cap_cmim w=36u l=36u
 
-xcasf 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.4u ng=10 m=27
+xcasf 0 pcf sumf vfast sg13_lv_pmos w=187.6u l=0.8u ng=268
 xcascoarsef 0 pcf sumf vfast sg13_lv_pmos w=7u l=0.15u ng=10 m={2*coarse_pairs}
-xcasreplicaf 0 pcf sumf vfast sg13_lv_pmos w=29.4u l=0.4u ng=42
+xcasreplicaf 0 pcf sumf vfast sg13_lv_pmos w=29.4u l=0.8u ng=42 m=2
 xwirecf pcf 0 cap_cmim w=18u l=18u
 
 * slow ramp copy
@@ -47,7 +48,7 @@ xbleeds vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m={4*preamps}
 xcoarses vslow nbs 0 0 sg13_lv_nmos w=8u l=2u m={4*coarse_pairs}
 xfolds vslow nbs 0 0 sg13_lv_nmos w=8u l=2u
 xrefs vslow nbs 0 0 sg13_lv_nmos w=3.6u l=8u m={2*fine}
-xsinks vslow nbs 0 0 sg13_lv_nmos w=10u l=8u m={2*fine}
+xsinks vslow nbs 0 0 sg13_lv_nmos w=20u l=16u ng=2 m={2*fine}
 xcrefs vslow nbs 0 0 sg13_lv_nmos w=1u l=8u m={2*(coarse+range)}
 xcsinks vslow nbs 0 0 sg13_lv_nmos w=6u l=8u m={2*(coarse+2*range)}
 xwires nbs 0 cap_cmim w=36u l=36u
@@ -55,9 +56,9 @@ xwires nbs 0 cap_cmim w=36u l=36u
 xsrcs sums pbs vslow vslow sg13_lv_pmos w=16u l=2u ng=2 m={2*coarse_pairs}
 xwireps pbs 0 cap_cmim w=36u l=36u
 
-xcass 0 pcs sums vslow sg13_lv_pmos w=7u l=0.4u ng=10 m=27
+xcass 0 pcs sums vslow sg13_lv_pmos w=187.6u l=0.8u ng=268
 xcascoarses 0 pcs sums vslow sg13_lv_pmos w=7u l=0.15u ng=10 m={2*coarse_pairs}
-xcasreplicas 0 pcs sums vslow sg13_lv_pmos w=29.4u l=0.4u ng=42
+xcasreplicas 0 pcs sums vslow sg13_lv_pmos w=29.4u l=0.8u ng=42 m=2
 xwirecs pcs 0 cap_cmim w=18u l=18u
 
 .control

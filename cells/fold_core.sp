@@ -88,16 +88,21 @@ xtb12 tb12 ntail VSS VSS sg13_lv_nmos w=24u l=8u ng=4  $ as xta0
 xunit turn NBIAS VSS VSS sg13_lv_nmos w=8u l=2u  $ one bias unit, 10 uA
 xturn turn turn VDD VDD sg13_lv_pmos w=32u l=2u ng=4  $ turn-around diode
 xcopy ntail turn VDD VDD sg13_lv_pmos w=32u l=2u ng=4  $ 1:1 copy, 12.5 uA with its larger vsd
-xdiode ntail ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ two of a tail's four fingers
+xdiode ntail ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ two of a tail's four fingers, one in each end column of the tail row
+xdumt VSS ntail VSS VSS sg13_lv_nmos w=36u l=8u ng=6  $ the end columns' other three rows, dummies on the tails' gate line
 
 * replica of the folders' dc
-* a replica tail sinks 12.5 uA from one source finger, so the four sources, of 15 fingers each,
+* a replica tail sinks 25 uA from two source fingers, so the four sources, of 15 fingers each,
 * give 7.5 tails: the 6.5 that the pairs sink and one held remainder that tracks the tail current.
-* xrepc runs at the split cascodes' current density on their gate line, so the replica's drain
-* (LEVEL) sits at the summing-node level and sees the sources' own vsd at every corner.
-xrept psrc ntail VSS VSS sg13_lv_nmos w=12u l=8u ng=2  $ as xdiode
-xrepc psrc PCAS LEVEL VDD sg13_lv_pmos w=29.4u l=0.8u ng=42  $ 42 split fingers at 0.3 uA, the split's density
-xrepp LEVEL psrc VDD VDD sg13_lv_pmos w=8u l=1.6u  $ one source finger
+* the replica's two fingers are one drain column in the middle of the source array, so they see
+* the sources' own neighbours and gradients.
+* xrepc0 and xrepc1 run at the split cascodes' current density on their gate line, so the
+* replica's drain (LEVEL) sits at the summing-node level and sees the sources' own vsd at every corner.
+xrept psrc ntail VSS VSS sg13_lv_nmos w=24u l=8u ng=4  $ a whole tail, the centre column of the tail row
+xrepc0 psrc PCAS LEVEL VDD sg13_lv_pmos w=29.4u l=0.8u ng=42  $ 42 split fingers at 0.3 uA, the split's density, left of the source array
+xrepc1 psrc PCAS LEVEL VDD sg13_lv_pmos w=29.4u l=0.8u ng=42  $ as xrepc0, right of the source array
+xrepp LEVEL psrc VDD VDD sg13_lv_pmos w=16u l=1.6u ng=2  $ two source fingers
+xdums VDD psrc VDD VDD sg13_lv_pmos w=16u l=1.6u ng=2  $ the other row's middle drain column on VDD, a dummy, so both rows keep 32 fingers
 * the four sources share psrc, so it is held to VDD to keep one summing node from reaching the
 * other three through their gate-drain capacitance.
 xcs psrc VDD cap_cmim w=36u l=36u  $ 2 pf

@@ -196,5 +196,10 @@ The landed redesign met the offset rows with little margin and reached half the 
    * - U8
      - The stability bench injected on one side, the start-up bench's NBIAS load left out the transimpedance stages' bias devices, and the summing nodes, preamplifier outputs and bias lines carried no wire load.
      - serious
-     - Differential and common-mode breaks of every comparator; every gate on NBIAS and PCAS counted in the start-up bench; estimated wire loads in cells/putfold.sp.
+     - Differential and common-mode breaks of every comparator; every gate on NBIAS and PCAS counted in the start-up bench, at the sizes the cells now have (design notes, Start-up bench loads behind the cells); estimated wire loads in cells/putfold.sp.
      - ``stability`` and ``startup`` at every corner (see the results table).
+   * - U9
+     - In the drawn core the replica's source finger was its own diffusion island outside the source array, every pair's two end fingers belonged to one device with no dummy gate, the four sources were not common-centroid, IAN and IB were neighbours in both source rows, and the core took odd taps on its left half and even taps on its right.
+     - moderate
+     - Pairs in tap order with a dummy gate at each end; the sources' drains from a literal table with a centroid check that stops the build; summing lines mirrored with a VDD line between the folders in the pair row and in both source rows; the replica's two fingers as the middle drain column of the source array (design notes, Replica finger that could not join the source array).
+     - ``make core-layout`` prints each source's centroid (0.066 um across, 0.281 um along, within the check); ``signoff run signoff/fold_core.toml``: DRC and LVS clean, 93 devices, held remainder 17.8 to 31.1 uA over the four corners, the planted contact fault caught by LVS.

@@ -6,12 +6,12 @@ set pairs 13
 array set pair   {w 24  l 0.5 ng 4}
 array set tail   {w 24  l 8   ng 4}
 array set diode  {w 12  l 8   ng 2}
-array set rept   {w 12  l 8   ng 2}
+array set rept   {w 24  l 8   ng 4}
 array set unit   {w 8   l 2   ng 1}
 array set turn   {w 32  l 2   ng 4}
 array set source {w 120 l 1.6 ng 15}
 array set repc   {w 29.4 l 0.8 ng 42}
-array set repp   {w 8   l 1.6 ng 1}
+array set repp   {w 16  l 1.6 ng 2}
 array set cap    {w 36  l 36}
 
 # generator pitches: a finger's column pitch is its length plus the contact column, and the
@@ -113,17 +113,15 @@ set fw_tail [expr {double($tail(w)) / $tail(ng)}]
 set fw_src  [expr {double($source(w)) / $source(ng)}]
 set nf_pair [expr {2 * $pair(ng)}]
 set nf_turn [expr {2 * $turn(ng)}]
-set nf_src  [expr {2 * $source(ng)}]
-set centre_rows [expr {$diode(ng) + $rept(ng)}]
+# the replica's two fingers add one drain column to each source row, the other row's a dummy
+set nf_src  [expr {2 * $source(ng) + $repp(ng)}]
 
 set pair_cell [make pair sg13_lv_nmos w $fw_pair l $pair(l) nf [expr {$nf_pair + 2}] topc 1 botc 0]
 set tail_cell [make tail sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $tail(ng) poverlap 1]
-set centre_cell [make centre sg13_lv_nmos w $fw_tail l $tail(l) nf 1 m $centre_rows poverlap 1]
 set src_cell [make src sg13_lv_pmos w $fw_src l $source(l) nf $nf_src m 2 poverlap 1 conn_gates 1]
 set src_dummy [make srcdummy sg13_lv_pmos w $fw_src l $source(l) nf 2 m 2 poverlap 1 conn_gates 1]
 set turn_cell [make turn sg13_lv_pmos w [expr {double($turn(w)) / $turn(ng)}] l $turn(l) nf [expr {$nf_turn + 2}] topc 1 botc 0]
 set unit_cell [make unit sg13_lv_nmos w [expr {double($unit(w)) / $unit(ng)}] l $unit(l) nf $unit(ng) topc 1 botc 0]
-set repp_cell [make repp sg13_lv_pmos w [expr {double($repp(w)) / $repp(ng)}] l $repp(l) nf $repp(ng) conn_gates 1 topc 1 botc 0]
 set repc_cell [make repc sg13_lv_pmos w [expr {double($repc(w)) / $repc(ng)}] l $repc(l) nf $repc(ng) conn_gates 1 topc 1 botc 0]
 foreach key {cap} {
     upvar 0 $key dims
@@ -137,6 +135,8 @@ foreach key {cap} {
 }
 
 # floorplan: one column a pair and its tail, dummies at both ends and in the middle
+# the replica tail is the centre column, a whole tail; the tail diode's two fingers are the top rows
+# of the two end columns, the rows below them dummies
 set columns [expr {2 * $pairs + 3}]
 set centre [expr {$pairs + 1}]
 set half_tail [expr {($tail(l) + $contact_column) / 2.0}]
@@ -174,17 +174,17 @@ tap ps $left $right $y_tap0
 tap ps $left $right $y_tap1
 
 # tail array
-set ntail_x1 [expr {[xcol 1] - $half_tail - 0.15}]
-set ntail_x2 [expr {[xcol [expr {$columns - 2}]] + $half_tail + 0.15}]
-hline metal1 $ntail_x1 $ntail_x2 [expr {$tail_top - $gate_row}] 0.21
+set y_ngate [expr {$tail_top - $gate_row}]
+set ntail_x1 [expr {[xcol 0] - $half_tail - 0.2}]
+set ntail_x2 [expr {[xcol [expr {$columns - 1}]] + $half_tail + 0.2}]
+hline metal1 $ntail_x1 $ntail_x2 $y_ngate 0.21
+set y_top_row [expr {[row_bottom $y_tail $fw_tail [expr {$tail(ng) - 1}]] + $fw_tail / 2.0}]
 for {set j 0} {$j < $columns} {incr j} {
     set x [xcol $j]
-    set cell [expr {$j == $centre ? $centre_cell : $tail_cell}]
-    set rows [expr {$j == $centre ? $centre_rows : $tail(ng)}]
-    place $cell $x $y_tail
+    place $tail_cell $x $y_tail
     set xl [expr {$x - $half_tail}]
     set xr [expr {$x + $half_tail}]
-    for {set r 0} {$r < $rows} {incr r} {
+    for {set r 0} {$r < $tail(ng)} {incr r} {
         set ym [expr {[row_bottom $y_tail $fw_tail $r] + $fw_tail / 2.0}]
         stack $xl $ym 1 2
         stack $xr $ym 1 2
@@ -195,20 +195,20 @@ for {set j 0} {$j < $columns} {incr j} {
     stack $xr $y_tap0 1 2
     stack $xr $y_tap1 1 2
     if {$j == 0 || $j == $columns - 1} {
-        # dummy column, every terminal on VSS
-        vline metal2 $xl $y_tap0 $y_tap1
+        # end column: dummy rows on VSS, the top row one finger of the tail diode
+        set y_dummy_top [expr {[row_bottom $y_tail $fw_tail [expr {$tail(ng) - 2}]] + $fw_tail / 2.0}]
+        vline metal2 $xl $y_tap0 [expr {$y_dummy_top + 0.2}]
         stack $xl $y_tap0 1 2
-        stack $xl $y_tap1 1 2
-        stack $x [expr {$tail_top - $gate_row}] 1 2 1
-        vline metal2 $x [expr {$tail_top - $gate_row}] $y_tap1
+        vline metal2 $xl [expr {$y_top_row - 0.2}] $y_ngate
+        stack $xl $y_ngate 1 2 1
     } elseif {$j == $centre} {
-        # replica tail below, tail diode above, both on the tails' gate line
-        set y_rept [expr {[row_bottom $y_tail $fw_tail [expr {$rept(ng) - 1}]] + $fw_tail / 2.0}]
+        # replica tail, its drains up to the sources' gate line; the copy's drain reaches the
+        # tails' gate line here
+        set y_rept $y_top_row
         vline metal2 $xl [expr {$y_first - 0.2}] [expr {$y_rept + 0.2}]
         stack $xl $y_rept 2 3
-        set y_diode [expr {[row_bottom $y_tail $fw_tail $rept(ng)] + $fw_tail / 2.0}]
-        vline metal2 $xl [expr {$y_diode - 0.2}] $y_ntail
-        stack $xl [expr {$tail_top - $gate_row}] 1 2 1
+        stack $xl $y_ngate 1 2 1
+        vline metal2 $xl $y_ngate $y_ntail
         set x_ntail $xl
         set x_psrc $xl
         set y_psrc0 $y_rept
@@ -304,12 +304,14 @@ set x_dummy(0) [expr {$x_src - $src_w / 2.0 - 0.6 - $dummy_w / 2.0}]
 set x_dummy(1) [expr {$x_src + $src_w / 2.0 + 0.6 + $dummy_w / 2.0}]
 set band_top [expr {$y_band + [height $src_cell]}]
 set x_unit [xcol 0]
-set x_repp [expr {$x_dummy(0) - $dummy_w / 2.0 - 1.0 - [width $repp_cell] / 2.0}]
-set x_repc [expr {$x_repp - [width $repp_cell] / 2.0 - 1.5 - [width $repc_cell] / 2.0}]
-set x_turn [expr {$x_repc - [width $repc_cell] / 2.0 - 1.5 - [width $turn_cell] / 2.0}]
-set x_cap [expr {$x_dummy(1) + $dummy_w / 2.0 + 4.0}]
+# the replica's cascode is two cells, one on each side of the source array
+set repc_w [width $repc_cell]
+set x_repc(0) [expr {$x_dummy(0) - $dummy_w / 2.0 - 1.5 - $repc_w / 2.0}]
+set x_repc(1) [expr {$x_dummy(1) + $dummy_w / 2.0 + 1.5 + $repc_w / 2.0}]
+set x_turn [expr {$x_repc(0) - $repc_w / 2.0 - 1.5 - [width $turn_cell] / 2.0}]
+set x_cap [expr {$x_repc(1) + $repc_w / 2.0 + 5.0}]
 set nwell_x1 [expr {$x_turn - [width $turn_cell] / 2.0 - 0.5}]
-set nwell_x2 [expr {$x_dummy(1) + $dummy_w / 2.0}]
+set nwell_x2 [expr {$x_repc(1) + $repc_w / 2.0 + 0.5}]
 rect nwell $nwell_x1 [expr {$y_ntap - 0.6}] $nwell_x2 [expr {$band_top - 0.06}]
 tap ns [expr {$nwell_x1 + 0.5}] [expr {$nwell_x2 - 0.5}] $y_ntap
 hline metal1 [expr {$nwell_x2 - 0.5}] [expr {$x_cap - 1.0}] $y_ntap 0.4
@@ -327,22 +329,24 @@ place $src_dummy $x_dummy(0) $y_band
 place $src_dummy $x_dummy(1) $y_band
 set nodes {IA IAN IB IBN}
 
-# drain columns from the left (A IA, a IAN, B IB, b IBN)
+# drain columns from the left (A IA, a IAN, B IB, b IBN, R the replica's LEVEL, V a dummy on VDD)
 # an odd finger count puts a one-finger drain at each end of a row and leaves every node one
 # finger more in one row than in the other. each node takes one end, and the two folders lean
-# to opposite rows, so IA and IAN (and IB and IBN) keep a common y centroid.
+# to opposite rows, so IA and IAN (and IB and IBN) keep a common y centroid. the replica's two
+# fingers are the middle drain column of the lower row, between source fingers like every other
+# finger, and the upper row's middle column is a dummy on VDD.
 set drain_table {
-    BabABbbaABaAaABb
-    aAbBBAaaAbBbBabA
+    AbbBBabaRbAABAaBa
+    bBaaAABAVaABabbbB
 }
-array set letter {A IA a IAN B IB b IBN}
+array set letter {A IA a IAN B IB b IBN R LEVEL V VDD}
 set parity [expr {$source(ng) % 2 ? 0 : 1}]
 set drain_columns [expr {$nf_src / 2 + 1 - $parity}]
 set source_l [expr {$source(l) + $contact_column}]
 
 # summing lines over each row, mirrored in row 1, with a VDD line between the folders
 set source_tracks {{IA IAN VDD IB IBN} {IBN IB VDD IAN IA}}
-foreach node $nodes {
+foreach node [concat $nodes LEVEL] {
     set fingers($node) 0
     set moment_x($node) 0.0
     set moment_y($node) 0.0
@@ -369,6 +373,20 @@ for {set r 0} {$r < 2} {incr r} {
             continue
         }
         set node $letter([string index $row [expr {$c / 2}]])
+        if {$node eq "VDD"} {
+            stack $xc $y_vdd 1 2
+            stack $xc $y_shield 1 3
+            continue
+        }
+        if {$node eq "LEVEL"} {
+            # between the row's first two tracks, up to the LEVEL line over the band on metal4
+            set y_rep [expr {$y_src($r,0) + ($fw_src - 2.8) / 8.0}]
+            stack $xc $y_rep 1 4
+            set x_rep $xc
+            set y_rep_foot $y_rep
+            incr fingers($node) 2
+            continue
+        }
         set i [lsearch $nodes $node]
         stack $xc $y_src($r,$i) 1 3
         lappend src_drains($r,$i) $xc
@@ -403,10 +421,13 @@ foreach node $nodes {
     }
     puts [format "source %s centroid %+.3f %+.3f um" $node $dx $dy]
 }
+if {$fingers(LEVEL) != $repp(ng)} { fail "the replica has $fingers(LEVEL) fingers in the array, not $repp(ng)" }
 
 # risers from the pair row into both source rows
-set mid $source(ng)
-foreach node $nodes offset {-8 -2 2 8} {
+# the risers land on VDD columns, odd ones from the middle: the inner two beside the replica's column, each
+# on its own side of its pair-row riser
+set mid [expr {$nf_src / 2}]
+foreach node $nodes offset {-9 -1 1 9} {
     set x_top [column $x_src $source(l) $nf_src [expr {$mid + $offset}]]
     set y_low $y_sum($node)
     vline metal4 $x_riser($node) $y_low $y_jog 0.3
@@ -493,54 +514,56 @@ foreach c [list -1 [expr {$nf_turn + 1}]] step {0.5 -0.5} {
 vline metal2 [lindex $copy_x 0] $y_copy $y_ntail
 hline metal2 [lindex $copy_x 0] $x_ntail $y_ntail 0.3
 
-# replica cascode and source fingers, top of the band
-set repp_bottom [expr {$band_top - [height $repp_cell]}]
+# replica cascode, two cells at the top of the band, one each side of the source array
 set repc_bottom [expr {$band_top - [height $repc_cell]}]
-place $repp_cell $x_repp $repp_bottom
-place $repc_cell $x_repc $repc_bottom
 set nf_repc $repc(ng)
 set y_repc_mid [expr {$repc_bottom + $well_offset + double($repc(w)) / $repc(ng) / 2.0}]
 set y_repc_drain [expr {$repc_bottom - 0.8}]
 set y_level [expr {$repc_bottom - 1.6}]
-set repc_drains {}
-set repc_sources {}
-for {set c 0} {$c <= $nf_repc} {incr c} {
-    set xc [column $x_repc $repc(l) $nf_repc $c]
-    if {$c % 2} {
-        vline metal1 $xc $y_repc_mid $y_repc_drain
-        stack $xc $y_repc_drain 1 2
-        lappend repc_drains $xc
-    } else {
-        vline metal1 $xc $y_repc_mid $y_level
-        stack $xc $y_level 1 2
-        lappend repc_sources $xc
+# over the band: LEVEL on metal4, and above it PCAS on metal4 from one cell's gate row to the other's
+set y_level_line [expr {$band_top + 1.0}]
+set y_pcas_line [expr {$band_top + 2.0}]
+foreach side {0 1} {
+    place $repc_cell $x_repc($side) $repc_bottom
+    set repc_drains {}
+    set repc_sources {}
+    for {set c 0} {$c <= $nf_repc} {incr c} {
+        set xc [column $x_repc($side) $repc(l) $nf_repc $c]
+        if {$c % 2} {
+            vline metal1 $xc $y_repc_mid $y_repc_drain
+            stack $xc $y_repc_drain 1 2
+            lappend repc_drains $xc
+        } else {
+            vline metal1 $xc $y_repc_mid $y_level
+            stack $xc $y_level 1 2
+            lappend repc_sources $xc
+        }
     }
+    hline metal2 [lindex $repc_drains 0] [lindex $repc_drains end] $y_repc_drain 0.3
+    hline metal2 [lindex $repc_sources 0] [lindex $repc_sources end] $y_level 0.3
+    # drains up to psrc at the end facing the array, LEVEL up from the far end
+    set x_riser_psrc($side) [lindex $repc_drains [expr {$side ? 0 : "end"}]]
+    set x_riser_level($side) [lindex $repc_sources [expr {$side ? "end" : 0}]]
+    stack $x_riser_psrc($side) $y_repc_drain 2 3
+    vline metal3 $x_riser_psrc($side) $y_repc_drain $y_psrc
+    stack $x_riser_psrc($side) $y_psrc 3 3
+    stack $x_riser_level($side) $y_level 2 4
+    vline metal4 $x_riser_level($side) $y_level $y_level_line
+    # gate row to PCAS
+    stack $x_repc($side) $y_psrc 1 2 1
+    vline metal2 $x_repc($side) $y_psrc $y_pcas_line
+    stack $x_repc($side) $y_pcas_line 2 4
 }
-hline metal2 [lindex $repc_drains 0] [lindex $repc_drains end] $y_repc_drain 0.3
-set x_repc_riser [lindex $repc_drains end]
-stack $x_repc_riser $y_repc_drain 2 3
-vline metal3 $x_repc_riser $y_repc_drain $y_psrc
-stack $x_repc_riser $y_psrc 3 3
-hline metal1 [expr {$x_repc - 0.3}] [expr {$x_repc + 0.3}] $y_psrc 0.21
-text PCAS metal1 $x_repc $y_psrc
-
-set nf_repp $repp(ng)
-set repp_level {}
-for {set c 0} {$c <= $nf_repp} {incr c} {
-    set xc [column $x_repp $repp(l) $nf_repp $c]
-    if {$c % 2} {
-        stack $xc $y_level 1 2
-        lappend repp_level $xc
-    } else {
-        vline metal1 $xc $y_ntap [expr {$repp_bottom + 0.5}]
-    }
-}
-hline metal2 [lindex $repc_sources 0] [lindex $repp_level end] $y_level 0.3
-stack $x_repp $y_psrc 1 3 1
+hline metal1 [expr {$x_repc(0) - 0.3}] [expr {$x_repc(0) + 0.3}] $y_psrc 0.21
+text PCAS metal1 $x_repc(0) $y_psrc
+hline metal4 $x_riser_level(0) $x_riser_level(1) $y_level_line 0.3
+hline metal4 $x_repc(0) $x_repc(1) $y_pcas_line 0.3
+# the replica's drain column in the array up to the LEVEL line
+vline metal4 $x_rep $y_rep_foot $y_level_line 0.3
 stack $x_src $y_psrc 1 3 1
-hline metal3 $x_repc_riser [expr {$x_cap - 2.5}] $y_psrc
+hline metal3 $x_riser_psrc(0) [expr {$x_cap - 2.5}] $y_psrc
 
-text LEVEL metal2 [expr {[lindex $repc_sources 0] + 0.6}] $y_level
+text LEVEL metal2 [expr {$x_riser_level(0) + 0.6}] $y_level
 
 # psrc hold capacitor, bottom plate on VDD through a tab, top plate reached from the left
 place $cap_cell [expr {$x_cap + [width $cap_cell] / 2.0}] [expr {$y_band - 1.2}]

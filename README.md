@@ -123,7 +123,7 @@ No binding row applies at 9.84375 MHz on the transistors. The specification asks
 
 fold_core is drawn by layout/fold_core.tcl (`make core-layout`, Magic with the kit's device generators) and signed off on its own by `make core` (signoff/fold_core.toml: KLayout DRC, netgen LVS, C-only extraction and its row on the held remainder). The converter's benches simulate its extraction in place of the schematic.
 
-The 26 pairs stand in tap order (OP0 to OP25) in one row, each an eight-finger device in ABBA order on its own tail node with a dummy gate at each end, and the four summing lines run the whole row in mirrored order (IA IAN VDD IBN IB). The tails form one row of identical columns under the pairs, with the tail diode in the centre column; the turn-around mirror has dummy fingers at both ends. The four summing-node sources are two rows of 30 fingers of 8 by 1.6 um with a dummy at each row end. Their drains are handed out from a literal table in the script, and the build stops unless each node's centroid lies within a tenth of a finger pitch of the array centre across the row (the one-finger row imbalance that 15 fingers a node cannot avoid is allowed along it; the build prints the offsets, 0.066 um across and 0.281 um along). The replica's cascode (42 split-size fingers on PCAS) and its one source finger sit beside the source array, outside it. The core is 284.8 by 75.3 um (21,460 um2).
+The 26 pairs stand in tap order (OP0 to OP25) in one row, each an eight-finger device in ABBA order on its own tail node with a dummy gate at each end, and the four summing lines run the whole row in mirrored order (IA IAN VDD IBN IB). The tails form one row of identical columns under the pairs. The centre column is the replica tail, a whole tail, and the tail diode's two fingers are the top rows of the two end columns, whose other rows are dummies on the tails' gate line; the turn-around mirror has dummy fingers at both ends. The four summing-node sources are two rows of 32 fingers of 8 by 1.6 um with a dummy at each row end. The replica's two source fingers are the middle drain column of the lower row, between source fingers like every other finger, and the upper row's middle column is a dummy on VDD. Their drains are handed out from a literal table in the script, and the build stops unless each node's centroid lies within a tenth of a finger pitch of the array centre across the row (the one-finger row imbalance that 15 fingers a node cannot avoid is allowed along it; the build prints the offsets, 0.066 um across and 0.281 um along). The replica's cascode is two cells of 42 split-size fingers on PCAS, one on each side of the source array, joined by a LEVEL line and a PCAS line on metal4 over the band. The core is 284.8 by 75.3 um (21,460 um2).
 
 ![fold_core as drawn](doc/fold_core.png)
 

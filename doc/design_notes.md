@@ -609,3 +609,19 @@ Fix: the converter deck uses KLU and lifts the input limit (`.option klu convabs
 | trapezoidal, KLU, limit lifted, 5 ns, reltol 1e-4 | 1865 | 89649 | 23569 | 36.719 | 1 |
 
 KLU and the lifted limit together changed no code. KLU cut the factor and solve time from 515 to 97 s, and the lifted limit saved under 1% of the iterations on a 0.6 us piece. The time points that the ceiling adds lie in the hold and track phases, where the truncation error control alone allowed steps long enough to move codes, so 5 ns moved up to seven codes and was not kept. reltol 2e-3 moved 16. On 0.6 us pieces of the same deck, vntol 1e-5 and abstol 1e-10 saved 1% and 5% of the iterations and were not kept. The hold bench keeps its gear steps, reltol 1e-4 and the 1 ns ceiling, and gains KLU and the lifted limit through the converter deck.
+
+## Replica finger that could not join the source array
+
+Symptom: the replica's one source finger was its own diffusion island beside the source array, so it saw neither the sources' neighbours nor their place on any gradient across the array.
+
+Cause: in a row of shared diffusion, a drain column between two fingers always serves both, so a net with an odd finger count needs a row end. The four sources have 15 fingers each and take all four ends of the two rows; a one-finger replica would have been a fifth odd count.
+
+Fix: the replica is two source fingers, one drain column in the middle of the lower row, and its tail a whole tail (24 by 8 um, 25 uA) in the centre column of the tail row, so the sources still carry 7.5 tails. The tail diode moved to the top rows of the two end columns, whose other rows are dummies on the tails' gate line; the upper source row's middle column is a dummy on VDD, so both rows keep 32 fingers. The cascode that holds the replica at the summing-node level carries twice the current at the split's density, as two cells of 42 fingers of 0.7 by 0.8 um, one each side of the array. The drain table was searched again for the new column (centroids 0.066 um across and 0.281 um along, as before). The 12.5 uA more costs 15 uW: 3.515 mW at tt (`signoff sim signoff/putfold.toml power --corner tt`, schematic with the core extracted). The drawn core (`signoff run signoff/fold_core.toml`): DRC and LVS clean with 93 devices, held remainder 23.4, 17.8, 31.1 and 27.9 uA at tt, ss_cold, ff_hot and ff_low_hot, as before the change; folding bandwidth 83.9 MHz at ss_cold with the summing stage of path A at 107.3 MHz, as before (`signoff sim signoff/putfold.toml bandwidth --corner ss_cold`). The remainder bench's capacitance at 10 MHz rose from 505 to 572 fF a node at tt: the sources return part of the node's signal through their common gate line, and the replica, with twice the conductance on that line, turns more of that return into quadrature. The extracted netlists carry the same device and wire capacitance on each summing node before and after the change.
+
+## Start-up bench loads behind the cells
+
+Symptom: the start-up bench gave 0.265 to 0.665 us, with PCAS loaded by 270 split fingers of 0.7 by 0.4 um and NBIAS by a 10 by 8 um input sink in each fine transimpedance stage.
+
+Cause: the split fingers went to 0.8 um and the sink to 20 by 16 um in two fingers for offset margin, and the bench's load copies were not changed with them.
+
+Fix: the bench loads PCAS with the interpolator's 268 split fingers of 0.7 by 0.8 um and the replica's two cascode cells, and NBIAS with the 20 by 16 um sinks. Start-up is 1.025 us at tt and 1.315 us at ss_cold (`signoff sim signoff/putfold.toml startup --corner tt,ss_cold`), against the row's 5 us.
