@@ -625,3 +625,11 @@ Symptom: the start-up bench gave 0.265 to 0.665 us, with PCAS loaded by 270 spli
 Cause: the split fingers went to 0.8 um and the sink to 20 by 16 um in two fingers for offset margin, and the bench's load copies were not changed with them.
 
 Fix: the bench loads PCAS with the interpolator's 268 split fingers of 0.7 by 0.8 um and the replica's two cascode cells, and NBIAS with the 20 by 16 um sinks. Start-up is 1.025 us at tt and 1.315 us at ss_cold (`signoff sim signoff/putfold.toml startup --corner tt,ss_cold`), against the row's 5 us.
+
+## Operating point of the sndr record at ss_cold
+
+Symptom: in the clean-clone run of commit 3dddee5 the sndr record at ss_cold gave no figure: under KLU, dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed ('timestep too small', trouble with node reft), and the transient never started. The ramp at ss_cold, which starts from another input level, ran.
+
+Cause: numerical. The same deck with the operating point alone (`op` in place of `tran`) completed gmin stepping under Sparse 1.3, and failed under KLU with or without the code models' input limit, and with 40 gmin and source steps. An earlier design's sndr record at ss_cold had failed the other way round, under Sparse and not under KLU (Converter transients stopped at decisions). Which node or pivot stops KLU's gmin stepping was not found.
+
+Fix: the converter deck adds 1 pS from every node to ground (`.option rshunt=1e12`). With it, KLU's gmin stepping completes on the failing deck. The ramp and sndr records at tt and the sndr records at ss_cold are run again with it (README, longer runs).
