@@ -24,12 +24,13 @@ aout [q0 q1 q2 q3 q4 q5] [d0 d1 d2 d3 d4 d5] tovolts
 * at which Sparse stopped (design notes, converter transients stopped at decisions)
 .option klu
 
-* 1 pS from every node to ground: without it the sndr record at ss_cold found no operating point
-* under KLU (gmin stepping, source stepping and the transient operating point all failed), as it
-* had found none under Sparse on an earlier design; with it gmin stepping completes (design notes,
-* Operating point of the sndr record at ss_cold). 1 pS is a ten-millionth of the comparators'
-* 75 kohm feedback conductance.
-.option rshunt=1e12
+* dynamic gmin stepping with a factor of 3 a step in place of its default 10. With 10 the sndr record at
+* ss_cold on an earlier design found no operating point under KLU (gmin stepping, source stepping and
+* the transient operating point all failed); with 3 it completes. It acts on the operating point only.
+* A 1 pS shunt on every node also mended that operating point, but stopped the sndr transient with ff
+* devices and wcs passives at a decision, under KLU and Sparse alike (design notes, Operating point of
+* the sndr record at ss_cold).
+.option gminfactor=3
 
 * XSPICE holds each code model input to a quarter of its value or 0.1 V of movement per Newton
 * iteration and counts each hold as non-convergence without naming a node. The bridge only samples
