@@ -11,7 +11,11 @@ vrst rst 0 pwl(0 0 {start-period*0.8} 0 {start-period*0.8+100p} {vdd})
 xdut vin reft clk c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o clki vdd 0 putfold
 
 ain [clki rst c0 c1 c2 c3 c4 c5 c6 c7 t1 t2 t3 t4 t5 t6 t7 u o] [dclk drst dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dt1 dt2 dt3 dt4 dt5 dt6 dt7 du do] tobits
-.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+* a comparator output's crossing of VDD/2 reaches the encoder 100 ps later; with 10 ps the sndr
+* transient stopped 1.5 ns after a clock edge, as a comparator output crossed, with 'timestep too
+* small, cause unrecorded' (design notes, Transients stopped at a comparator's crossing). The encoder
+* takes the comparator outputs at the falling clock edge, 25 ns after the decision.
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 aencoder [dclk drst dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dt1 dt2 dt3 dt4 dt5 dt6 dt7 du do] [q0 q1 q2 q3 q4 q5] encoder
 .model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder.vvp"]
 aout [q0 q1 q2 q3 q4 q5] [d0 d1 d2 d3 d4 d5] tovolts

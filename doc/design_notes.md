@@ -630,6 +630,16 @@ Fix: the bench loads PCAS with the interpolator's 268 split fingers of 0.7 by 0.
 
 Symptom: in the clean-clone run of commit 3dddee5 the sndr record at ss_cold gave no figure: under KLU, dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed ('timestep too small', trouble with node reft), and the transient never started. The ramp at ss_cold, which starts from another input level, ran.
 
-Cause: numerical. The same deck with the operating point alone (`op` in place of `tran`) completed gmin stepping under Sparse 1.3, and failed under KLU with or without the code models' input limit, and with 40 gmin and source steps. An earlier design's sndr record at ss_cold had failed the other way round, under Sparse and not under KLU (Converter transients stopped at decisions). Which node or pivot stops KLU's gmin stepping was not found.
+Cause: numerical. The same deck with the operating point alone (`op` in place of `tran`) completed gmin stepping under Sparse 1.3, and failed under KLU with or without the code models' input limit and with 40 gmin and source steps. An earlier design's sndr record at ss_cold had failed the other way round, under Sparse and not under KLU (Converter transients stopped at decisions). On the circuits with the replica inside the source array the same operating point completes under KLU with the default settings. Which node or pivot stops KLU's gmin stepping was not found.
 
-Fix: the converter deck adds 1 pS from every node to ground (`.option rshunt=1e12`). With it, KLU's gmin stepping completes on the failing deck. The ramp and sndr records at tt and the sndr records at ss_cold are run again with it (README, longer runs).
+Fix, first try: 1 pS from every node to ground (`.option rshunt=1e12`). The failing operating point completed, and the sndr record at ss_cold gave 36.117 dB. With ff devices and wcs passives (a crossed case) the sndr record then stopped at 3.15154 us, 1.5 ns after a rising clock edge, with 'timestep too small, cause unrecorded' and singular-matrix warnings at KN2 and the under-range comparator's output; under Sparse it stopped at the same instant. The same deck without the shunt ran to the end. The shunt is not kept.
+
+Fix, kept: dynamic gmin stepping with a factor of 3 in place of 10 (`.option gminfactor=3`), which acts on the operating point only. The operating point that failed on the circuits of commit 3dddee5 completes with it under KLU.
+
+## Transients stopped at a comparator's crossing
+
+Symptom: with the gmin stepping factor in place, the sndr record with ss devices and bcs passives (a crossed case) stopped at 251.601 ns with 'timestep too small, cause unrecorded'. With the 1 pS shunt of the first try, the record with ff devices and wcs passives had stopped the same way at 3.15154 us. Both stops lie 1.5 to 1.6 ns after a rising clock edge, where a fine comparator's output was crossing VDD/2 (fine comparator 0 in the first case, read from a rerun of the deck to 251.6 ns).
+
+Cause: not found. The stop follows the comparator output's crossing of the adc_bridge threshold, whose output event was due 10 ps later. Hysteresis at the bridge (0.4 and 0.6 of VDD) and the code models' input limit did not move the first stop; gear steps and a 100 ps bridge delay both carried it past.
+
+Fix: the adc_bridge that passes the comparator outputs to the co-simulated encoder has 100 ps of rise and fall delay in place of 10 ps (benches/converter.sp). The encoder takes those outputs at the falling clock edge, 25 ns after the decision, so the delay cannot move a code. With it, both decks ran past their stops, the first to the end of the record (README, longer runs). The static bench keeps its own 10 ps bridge; no stop has been seen there.
