@@ -93,18 +93,18 @@ Longer runs are make targets or design-time `signoff sim` runs, and their result
 |---|---|---|---|
 | `make sndr FIN=9.84375e6 CORNER=tt` | 2026-12-20 | SNDR 27.6 dB at fin = 9.84375 MHz, tt, first circuit | schematic |
 | `signoff sim signoff/putfold.toml sndr --corner tt --at fin=4.84375e6` | 2026-12-20 | SNDR 35.4 dB at fin = 4.84375 MHz, tt; the run converged (gear, default tolerances), on the redesign before its last latch and split-cascode change | schematic, core extracted |
-| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | final design: INL 0.41 to 0.97 LSB (none above 1), offset sigma 1.335 mV (mean), the CI samples; with the gain device doubled but the feedback resistor at 42 kohm 0.41 to 1.03 LSB and 1.420 mV | schematic, core extracted |
-| `signoff sim signoff/putfold.toml static --corner tt --samples 20 --seed 2` | 2026-12-20 | final design, a second draw of 20 samples: INL 0.44 to 0.85 LSB, offset sigma 1.385 mV (1.467 mV with the feedback resistor at 42 kohm) | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-20 | the design of that date: INL 0.41 to 0.97 LSB (none above 1), offset sigma 1.335 mV (mean), the CI samples; with the gain device doubled but the feedback resistor at 42 kohm 0.41 to 1.03 LSB and 1.420 mV | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20 --seed 2` | 2026-12-20 | the design of that date, a second draw of 20 samples: INL 0.44 to 0.85 LSB, offset sigma 1.385 mV (1.467 mV with the feedback resistor at 42 kohm) | schematic, core extracted |
 | `signoff sim signoff/putfold.toml sndr --corner tt --at fin=7.34375e6` | 2026-12-20 | SNDR 31.6 dB at fin = 7.34375 MHz, tt, on the design with the comparator's gain device doubled and its feedback resistor still at 42 kohm (31.9 dB before the gain device change); each run converged with the converter deck's trapezoidal steps of that time and default tolerances, in 15 to 18 minutes of one thread on a loaded machine; not run again since the sndr bench moved to gear steps. Below the 33 dB that the row asks at 2.34375 MHz, because the folding bandwidth is short (signoff/pending) | schematic, core extracted |
 | `make budget` | 2026-12-20 | offset share by block, first redesign: interpolator 0.38 LSB, comparator 0.19, fold_core 0.19, preamplifier with averaging 0.11, the rest 0.06 (table in doc/design_notes.md) | schematic |
 | `make budget` | 2026-12-20 | offset share by block, transmission-gate latch and 0.7 by 0.4 um split cascodes: interpolator 0.199 LSB, fold_core 0.171, comparator with its latch 0.169, preamplifier with averaging 0.078, the rest 0.026 (9 of 10 samples, one stopped at a metastable edge before the bench's retry was added) | schematic |
 | `make budget BLOCKS=comparator` | 2026-12-20 | comparator gain device doubled: comparator with its latch 0.146 LSB (the other groups not run again, their cells unchanged) | schematic |
-| `make budget BLOCKS=comparator` | 2026-12-20 | final design, feedback resistor raised to 50 kohm as well: comparator with its latch 0.128 LSB | schematic |
-| `make budget` | 2026-12-20 | final design (commit 42a7adc, 10 samples a group at tt, 39 minutes on 5 cores): comparator with its latch 0.127 LSB, interpolator 0.198, fold_core 0.172, preamplifier with averaging 0.079, the rest 0.026; no sample of any group has a missing code | schematic |
+| `make budget BLOCKS=comparator` | 2026-12-20 | the design of that date, feedback resistor raised to 50 kohm as well: comparator with its latch 0.128 LSB | schematic |
+| `make budget` | 2026-12-20 | the design of that date (commit 42a7adc, 10 samples a group at tt, 39 minutes on 5 cores): comparator with its latch 0.127 LSB, interpolator 0.198, fold_core 0.172, preamplifier with averaging 0.079, the rest 0.026; no sample of any group has a missing code | schematic |
 | `make model` | 2026-12-20 | model against the transistors 0.107 LSB at tt and 0.094 LSB at ss_cold; model SNDR at 9.84375 MHz 37.82 dB at tt and 36.42 dB at ss_cold (section Real-number model) | model, schematic with the core extracted |
 | `make encoder` | 2026-12-20 | encoder bench 0 failures in 4995 checks, reset test 0 unknown bits, flow 0 violations, setup slack 8.913 ns, hold slack 0.299 ns (4.5 minutes wall) | logic, standard-cell layout |
 | `make delays` | 2026-12-20 | comparator output delays from the rising edge of CLKI: 1.128 ns least (ff_hot), 3.788 ns greatest (ss_cold) | schematic, core extracted |
-| `make crossed` | 2026-12-20 | final design: tanh scale 19.83 to 27.94 mV (19.83 mV, under 20, with ss devices at 1.32 V and 0 C); static with ff devices at 1.08 V and 70 C: no missing code, DNL 0.73, INL 2.60 LSB, and in the three other cases DNL of at most 0.053 and INL of at most 0.121 LSB; start-up 0.015 to 0.175 us; phase margin 60.0 to 64.1 degrees; folding bandwidth 90.0 to 100.3 MHz | schematic, core extracted |
+| `make crossed` | 2026-12-20 | the design of that date: tanh scale 19.83 to 27.94 mV (19.83 mV, under 20, with ss devices at 1.32 V and 0 C); static with ff devices at 1.08 V and 70 C: no missing code, DNL 0.73, INL 2.60 LSB, and in the three other cases DNL of at most 0.053 and INL of at most 0.121 LSB; start-up 0.015 to 0.175 us; phase margin 60.0 to 64.1 degrees; folding bandwidth 90.0 to 100.3 MHz | schematic, core extracted |
 | `signoff sim signoff/putfold.toml sndr --corner tt` | 2026-12-21 | the landed circuits (commit 442a080) with the sine started at t = 0: SNDR 36.14 dB at 2.34375 MHz, against 35.12 dB in the clean-clone run with the sine started at the first sampling edge | schematic, core extracted |
 | `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-21 | the merged circuits with summing-node sources of 44 fingers of 8 by 0.8 um (not kept): 11 of the 20 CI samples gave offset sigma 1.27 to 2.59 mV (mean of the first five 1.81 mV) and INL up to 1.18 LSB; with the sources back at 15 fingers of 8 by 1.6 um the first 11 samples gave 0.86 to 1.90 mV (mean 1.43 mV) and INL up to 0.93 LSB before the run was stopped for the clean-clone run | schematic |
 | `signoff sim signoff/putfold.toml bandwidth --corner ss_cold,tt,ff_hot,ff_low_hot` | 2026-12-21 | this design: folding bandwidth 112.0, 122.0, 95.3 and 86.7 MHz; with the boosters (not kept) 101.3 MHz at ss_cold, and without them but with the wide sources 103.4 MHz at ss_cold | schematic |
@@ -112,10 +112,36 @@ Longer runs are make targets or design-time `signoff sim` runs, and their result
 | `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-21 | commit 27ce610 (replica source 2% wide): INL 0.44 to 1.06 LSB, one sample above 1 LSB, offset sigma 1.503 mV mean (missed) | schematic, core extracted |
 | `python3 benches/budget.py --samples 8 --cores 3 interpolator comparator fold_core` | 2026-12-21 | commit 27ce610: interpolator 0.204 LSB (0.10 at the full-weight crossings, 0.32 at the equal-weight ones), comparator with its latch 0.159, fold_core 0.139; the preamplifier and the rest not run again (0.079 and 0.026 in the earlier run) | schematic |
 | `signoff sim signoff/putfold.toml static --corner tt --samples 20` | 2026-12-21 | split at 0.8 um, feedback 75 kohm, one-finger 20 by 16 um sink, resistor level: offset sigma 1.220 mV mean, worst INL 0.997 LSB; the same with the replica 2% wide, 1.010 mV over the first 7 samples (stopped) | schematic, core extracted |
-| `signoff sim signoff/putfold.toml static --corner tt --samples 20 --seed 2` | 2026-12-21 | final design (the circuits of commit 7e3ce73), a second draw of 20 samples: INL 0.32 to 0.76 LSB, offset sigma 1.140 mV mean, DNL 0.030 LSB, no missing code | schematic, core extracted |
-| `signoff sim benches/crossed.toml scale startup stability bandwidth static --samples 0` | 2026-12-21 | final design at ss devices 1.32 V 0 C, ff devices with wcs passives, ss devices with bcs passives: tanh scale 20.80, 25.63 and 21.87 mV; start-up 0.455, 0.415 and 0.485 us; phase margin 60.3, 63.3 and 60.7 degrees; folding bandwidth 97.9, 86.8 and 102.6 MHz; static DNL 0.031 and 0.029 LSB, INL 0.102 and 0.109 LSB, no missing code in the first two (the third not finished when this was written); ramp and sndr not run there (signoff/pending) | schematic, core extracted |
-| ngspice alone on the ramp and sndr decks that `signoff sim signoff/putfold.toml ramp sndr --corner tt` wrote | 2026-12-21 | final design with the final transient settings: ramp 64 codes and 1 LSB of worst error, and sndr 36.08 dB at 2.34375 MHz (benches/ramp.py and benches/sndr.py on the records of the two decks, each run alone after its 20-minute signoff run had timed out) | schematic, core extracted |
-| `signoff sim signoff/putfold.toml bandwidth --corner ss_cold,tt,ff_hot,ff_low_hot` | 2026-12-21 | final design: folding bandwidth 83.9, 96.8, 98.4 and 92.0 MHz, summing stage of path A 106.9, 127.3, 148.3 and 131.1 MHz | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20 --seed 2` | 2026-12-21 | the circuits of commit 7e3ce73, a second draw of 20 samples: INL 0.32 to 0.76 LSB, offset sigma 1.140 mV mean, DNL 0.030 LSB, no missing code | schematic, core extracted |
+| `signoff sim benches/crossed.toml scale startup stability bandwidth static --samples 0` | 2026-12-21 | the circuits of commit 7e3ce73 at ss devices 1.32 V 0 C, ff devices with wcs passives, ss devices with bcs passives: tanh scale 20.80, 25.63 and 21.87 mV; start-up 0.455, 0.415 and 0.485 us; phase margin 60.3, 63.3 and 60.7 degrees; folding bandwidth 97.9, 86.8 and 102.6 MHz; static DNL 0.031 and 0.029 LSB, INL 0.102 and 0.109 LSB, no missing code in the first two (the third not finished when this was written); ramp and sndr not run there (signoff/pending) | schematic, core extracted |
+| ngspice alone on the ramp and sndr decks that `signoff sim signoff/putfold.toml ramp sndr --corner tt` wrote | 2026-12-21 | the circuits of commit 7e3ce73 with the transient settings of that commit: ramp 64 codes and 1 LSB of worst error, and sndr 36.08 dB at 2.34375 MHz (benches/ramp.py and benches/sndr.py on the records of the two decks, each run alone after its 20-minute signoff run had timed out) | schematic, core extracted |
+| `signoff sim signoff/putfold.toml bandwidth --corner ss_cold,tt,ff_hot,ff_low_hot` | 2026-12-21 | the circuits of commit 7e3ce73: folding bandwidth 83.9, 96.8, 98.4 and 92.0 MHz, summing stage of path A 106.9, 127.3, 148.3 and 131.1 MHz | schematic, core extracted |
+| `signoff sim signoff/putfold.toml static --corner tt --samples 20 --seed 2 -j 2` | 2026-12-21 | final circuits (commit 282ebe2, replica inside the source array), a second draw of 20 samples: INL 0.27 to 0.86 LSB, offset sigma 1.146 mV mean, DNL 0.030 LSB, no missing code | schematic, core extracted |
+| `python3 benches/budget.py --samples 8 --cores 2 fold_core` | 2026-12-21 | commit 282ebe2: fold_core 0.129 LSB rms about the line (comparator path 0.095, fold to fold 0.086), worst INL 0.44 LSB, no missing code, against 0.139 LSB on commit 27ce610; the other groups not run again | schematic |
+| `make delays` | 2026-12-21 | commit 282ebe2: comparator output delays from the rising edge of CLKI 1.141 ns least (ff_hot) and 3.277 ns greatest (ss_cold); flow/input_delays.tcl written from them | schematic, core extracted |
+| `signoff sim benches/crossed.toml scale startup stability bandwidth static --samples 0 -j 2` | 2026-12-21 | final circuits (commit 43ba15e) at ss devices 1.32 V 0 C, ff devices with wcs passives, ss devices with bcs passives: tanh scale 20.80, 25.63 and 21.87 mV; start-up 1.145, 1.025 and 1.025 us; worst phase margin 60.3, 63.3 and 60.7 degrees; folding bandwidth 97.9, 86.9 and 102.7 MHz (missed, as at the locked corners); static DNL 0.031, 0.029 and 0.033 LSB, INL 0.102, 0.109 and 0.108 LSB, no missing code, range thresholds -1.82 to -1.83 and 65.68 to 65.74 LSB | schematic, core extracted |
+| `signoff sim benches/crossed.toml ramp --corner C --samples 0 -j 1`, one run a case | 2026-12-21 | final circuits with the converter deck of commit a80ce39 (comparator-output bridge at 10 ps): 64 codes and 1 LSB of worst error at all three crossed cases, 828 to 857 CPU seconds a run | schematic, core extracted |
+| `signoff sim benches/crossed.toml sndr --corner C --samples 0 -j 1`, one run a case | 2026-12-21 | the same deck: SNDR 36.545 dB with ss devices at 1.32 V and 0 C and 36.079 dB with ff devices and wcs passives at 2.34375 MHz (1029 and 1030 CPU seconds); with ss devices and bcs passives the record stopped at 251.6 ns (design notes, Transients stopped at a comparator's crossing). That deck, written by signoff, with the bridge at 100 ps as in the final converter deck and run with ngspice alone: 36.677 dB (1058 CPU seconds, read by benches/sndr.py) | schematic, core extracted |
+| `signoff sim signoff/putfold.toml sndr --corner C --at fin=F --samples 0 -j 1`, as `make sndr FIN=F CORNER=C` runs it | 2026-12-21 | final circuits with the converter deck of commit a80ce39: at tt 36.628, 36.393 and 35.861 dB at 4.84375, 7.34375 and 9.84375 MHz; at ss_cold 36.565, 36.56 and 37.881 dB; each run converged, in 1096 to 1175 CPU seconds. The records at 2.34375 MHz are the clean-clone run's. The same six runs with the 1 pS shunt of commit 282ebe2 gave the same figures to the last digit printed, and ss_cold at 2.34375 MHz gave 36.117 dB there | schematic, core extracted |
+
+
+CPU time of each bench at tt, one ngspice thread a run, measured with /usr/bin/time around `signoff sim signoff/putfold.toml BENCH --corner tt --samples 0 -j 1` (user and system seconds, on a machine running other simulations beside it; the final circuits):
+
+| Bench | CPU (s) | Run |
+|---|---|---|
+| ramp | 837 | converter deck of commit a80ce39 |
+| sndr | 1099 | the 4.84375 MHz record on the converter deck of commit a80ce39; the 2.34375 MHz record has the same length |
+| hold | 609 | commit 282ebe2, converter deck with the 1 pS shunt since removed |
+| overrange | 500 | commit 282ebe2, as hold |
+| static, nominal | 323 | commit 282ebe2 |
+| static, 20 mismatch samples and the nominal run | 7711 | commit 282ebe2, `--seed 2 -j 2` |
+| model | 606 | commit 282ebe2 |
+| encoder and flow | 680 | commit 282ebe2, one command |
+| power | 125 | commit 282ebe2 |
+| bandwidth | 105 | commit 282ebe2 |
+| scale | 54 | commit 282ebe2 |
+| stability | 43 | commit 282ebe2 |
+| startup | 25 | commit 282ebe2 |
 
 No binding row applies at 9.84375 MHz on the transistors. The specification asks 33 dB of the model there, at the slow corner, as a stretch row. The crossed cases and their misses are listed in signoff/pending.
 

@@ -634,7 +634,7 @@ Cause: numerical. The same deck with the operating point alone (`op` in place of
 
 Fix, first try: 1 pS from every node to ground (`.option rshunt=1e12`). The failing operating point completed, and the sndr record at ss_cold gave 36.117 dB. With ff devices and wcs passives (a crossed case) the sndr record then stopped at 3.15154 us, 1.5 ns after a rising clock edge, with 'timestep too small, cause unrecorded' and singular-matrix warnings at KN2 and the under-range comparator's output; under Sparse it stopped at the same instant. The same deck without the shunt ran to the end. The shunt is not kept.
 
-Fix, kept: dynamic gmin stepping with a factor of 3 in place of 10 (`.option gminfactor=3`), which acts on the operating point only. The operating point that failed on the circuits of commit 3dddee5 completes with it under KLU.
+Fix, kept: dynamic gmin stepping with a factor of 3 in place of 10 (`.option gminfactor=3`), which acts on the operating point only. The operating point that failed on the circuits of commit 3dddee5 completes with it under KLU. It is not a cure: in the clean-clone run of commit 43ba15e the sndr record at tt failed dynamic and true gmin stepping with that factor (singular-matrix warnings at an internal node of an averaging resistor and at tap 6) and found its operating point by source stepping; the records at the other three corners completed dynamic gmin stepping.
 
 ## Transients stopped at a comparator's crossing
 
