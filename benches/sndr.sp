@@ -17,7 +17,7 @@ vin vinsrc 0 sin({centre} {amplitude} {fin} 0)
 
 * gear steps: on trapezoidal steps the record stopped with 'timestep too small, cause unrecorded' at
 * ff_hot at a rising clock edge (2.65 us), and in two crossed cases 1.5 ns after one; gear steps
-* carried both crossed decks past their stops, for about a quarter more CPU (design notes, Transients
+* carried all three decks past their stops, for about a quarter more CPU (design notes, Transients
 * stopped at a comparator's crossing)
 .option method=gear
 

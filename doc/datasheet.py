@@ -729,8 +729,8 @@ At {fin / 1e6:.5f} MHz and tt the model gives {tone:.2f} dB against the transist
                  ("chain_b_mhz", "equal-weight crossing, whole chain (MHz)"),
                  ("loop_a_natural_mhz", "transimpedance loop, natural frequency (MHz)"),
                  ("loop_a_damping", "transimpedance loop, damping")]
-        logs = {corner: read_figures(self.run_file("bandwidth", corner, "run.log")) for corner in CORNERS}
-        rows = [[label] + [f"{figure(logs[corner], name, f'bandwidth/{corner}/run.log'):.4g}" for corner in CORNERS]
+        logs = {corner: read_figures(self.run_file("bandwidth", corner, "post.log")) for corner in CORNERS}
+        rows = [[label] + [f"{figure(logs[corner], name, f'bandwidth/{corner}/post.log'):.4g}" for corner in CORNERS]
                 for name, label in names]
         poles = []
         for corner in MODEL_CORNERS:
@@ -741,7 +741,7 @@ At {fin / 1e6:.5f} MHz and tt the model gives {tone:.2f} dB against the transist
         self.add(f"""
 ## Folding bandwidth
 
-The bandwidth bench of the sign-off run (spec/bandwidth/CORNER/run.log) drives VIN through 200 ohm and reads the folding current at a fine comparator's transimpedance outputs, which the latch decides on; that is stricter than the comparator input that the specification names. It reads two paths, a folder A crossing on preamplifier 7, which also drives a coarse pair, and the equal-weight crossing of fine comparator 2, and judges the lower. Each stage is the ratio of its node's signal to the one before in the same AC run (path A below). The transimpedance loop's natural frequency and damping come from a second-order fit to its response to a differential input current.
+The bandwidth bench of the sign-off run (spec/bandwidth/CORNER/post.log, written by benches/bandwidth.py) drives VIN through 200 ohm and reads the folding current at a fine comparator's transimpedance outputs, which the latch decides on; that is stricter than the comparator input that the specification names. It reads two paths, a folder A crossing on preamplifier 7, which also drives a coarse pair, and the equal-weight crossing of fine comparator 2, and judges the lower. Each stage is the ratio of its node's signal to the one before in the same AC run (path A below). The transimpedance loop's natural frequency and damping come from a second-order fit to its response to a differential input current.
 """)
         self.add(markdown_table(["Figure"] + CORNERS, rows))
         self.add(f"The model carries the comparator stage as two equal poles (pole_cmp_hz in model_params.txt), fitted to {' and '.join(poles)}.")

@@ -187,7 +187,7 @@ The landed redesign met the offset rows with little margin and reached half the 
      - The sndr bench started its sine at the first sampling edge, about 4.8 ns after the converter's aperture, so its first code saw the DC level.
      - serious
      - The sine runs from t = 0 and the ramps pass their first level at the first sampling edge already moving.
-     - ``sndr`` at every corner (see the results table); on the landed design the change alone took tt from 35.12 to 36.14 dB (`signoff sim`).
+     - ``sndr`` at every corner (see the results table); on the landed design the change alone took tt from 35.12 to 36.14 dB (`signoff sim`); at 4.84375, 7.34375 and 9.84375 MHz at tt and ss_cold, and at the three crossed cases, 35.86 to 37.88 dB on the final circuits (README, longer runs).
    * - U7
      - The static bench found every comparator's clocked offset at 0.80 V with a drive that only added current, which lifted the input common mode by up to 2.5 uA away from the comparator's own crossing.
      - serious
@@ -197,7 +197,7 @@ The landed redesign met the offset rows with little margin and reached half the 
      - The stability bench injected on one side, the start-up bench's NBIAS load left out the transimpedance stages' bias devices, and the summing nodes, preamplifier outputs and bias lines carried no wire load.
      - serious
      - Differential and common-mode breaks of every comparator; every gate on NBIAS and PCAS counted in the start-up bench, at the sizes the cells now have (design notes, Start-up bench loads behind the cells); estimated wire loads in cells/putfold.sp.
-     - ``stability`` and ``startup`` at every corner (see the results table).
+     - ``stability`` and ``startup`` at every corner (see the results table); with the loads at the present sizes start-up takes 1.025 us at tt and 1.315 us at ss_cold, against 0.455 and 0.665 us with the stale loads.
    * - U9
      - In the drawn core the replica's source finger was its own diffusion island outside the source array, every pair's two end fingers belonged to one device with no dummy gate, the four sources were not common-centroid, IAN and IB were neighbours in both source rows, and the core took odd taps on its left half and even taps on its right.
      - moderate

@@ -642,4 +642,6 @@ Symptom: with the gmin stepping factor in place, the sndr record with ss devices
 
 Cause: not found. The stop follows the comparator output's crossing of the adc_bridge threshold, whose output event was due 10 ps later. Hysteresis at the bridge (0.4 and 0.6 of VDD) and the code models' input limit did not move the first stop; gear steps and a 100 ps bridge delay both carried it past.
 
-Fix: the adc_bridge that passes the comparator outputs to the co-simulated encoder has 100 ps of rise and fall delay in place of 10 ps (benches/converter.sp). The encoder takes those outputs at the falling clock edge, 25 ns after the decision, so the delay cannot move a code. With it, both decks ran past their stops, the first to the end of the record (README, longer runs). The static bench keeps its own 10 ps bridge; no stop has been seen there.
+Fix, first try: the adc_bridge that passes the comparator outputs to the co-simulated encoder has 100 ps of rise and fall delay in place of 10 ps (benches/converter.sp). The encoder takes those outputs at the falling clock edge, 25 ns after the decision, so the delay cannot move a code. With it, both decks ran past their stops, the first to the end of the record with 36.677 dB (README, longer runs). The delay is kept. In the clean-clone run of commit 43ba15e, which had it, the sndr record at ff_hot then stopped the same way at 2.65 us, at a rising clock edge. On trapezoidal steps these stops move with any change to the arithmetic, and four have now been seen in sndr records (69d169c at ff_hot, and the three above).
+
+Fix, kept: the sndr bench runs gear steps (benches/sndr.sp sets them after the converter deck), which carried the ss_fast_passives deck past 251.6 ns, the ff_slow_passives deck to the end of its record, and the ff_hot deck of the 43ba15e run past 2.65 us (to 2.8 us, where that check ended; 612 CPU seconds, ngspice alone). No gear record has been seen to stop; gear costs about a quarter more CPU (Converter transients stopped at decisions, table). The ramp and overrange benches stay on trapezoidal steps: the ramp ran at the four locked corners and the three crossed cases without a stop. The static bench keeps its own 10 ps bridge; no stop has been seen there.
