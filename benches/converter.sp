@@ -42,5 +42,5 @@ aout [q0 q1 q2 q3 q4 q5] [d0 d1 d2 d3 d4 d5] tovolts
 .option convabsstep=10
 
 * trapezoidal steps need about a fifth fewer Newton iterations here than gear for the same codes;
-* the hold bench sets gear after this include
+* the hold and sndr benches set gear after this include
 .option method=trap

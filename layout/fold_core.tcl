@@ -217,6 +217,10 @@ for {set j 0} {$j < $columns} {incr j} {
     }
 }
 
+# the tail row draws the replica tail as a whole tail and the tail diode as one top row in each end column
+if {$rept(w) != $tail(w) || $rept(l) != $tail(l) || $rept(ng) != $tail(ng)} { fail "the replica tail is drawn as a tail, but its sizes differ" }
+if {$diode(ng) != 2 || $diode(l) != $tail(l) || double($diode(w)) / $diode(ng) != $fw_tail} { fail "the tail diode is drawn as two tail fingers, but its sizes differ" }
+
 # pair row: each pair's fingers ABBA about its tail node, drains shared by two fingers
 proc pattern {k} { return [expr {(($k + 1) / 2) % 2}] }
 set pair_l [expr {$pair(l) + $contact_column}]
@@ -367,12 +371,8 @@ for {set r 0} {$r < 2} {incr r} {
     if {[string length $row] != $drain_columns} { fail "source row $r lists [string length $row] drains, not $drain_columns" }
     for {set c 0} {$c <= $nf_src} {incr c} {
         set xc [column $x_src $source(l) $nf_src $c]
-        if {$c % 2 != $parity} {
-            stack $xc $y_vdd 1 2
-            stack $xc $y_shield 1 3
-            continue
-        }
-        set node $letter([string index $row [expr {$c / 2}]])
+        # a source column, or the upper row's dummy drain column, is on VDD
+        set node [expr {$c % 2 != $parity ? "VDD" : $letter([string index $row [expr {$c / 2}]])}]
         if {$node eq "VDD"} {
             stack $xc $y_vdd 1 2
             stack $xc $y_shield 1 3
